@@ -1,0 +1,39 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+RUN ?= /tmp/farms-runs
+
+.PHONY: check test signoff selftest charge plots lock
+
+# main job: whole-macro self-test at typical
+selftest:
+	FARMS_RUN=$(RUN)/selftest $(PYTHON) -m farms.core_bench selftest
+
+# the project's tests, then sign-off on every configuration
+check: test signoff
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# column write charge against pull-up shift at every corner
+charge:
+	@mkdir -p $(RUN)/charge
+	@for corner in $(CORNERS); do \
+	  echo "corner = $$corner"; \
+	  FARMS_CORNER=$$corner FARMS_RUN=$(RUN)/charge/$$corner $(PYTHON) -m farms.core_bench charge | tee $(RUN)/charge/$$corner.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
+
+# datasheet plots from the runs of make charge and make selftest
+plots:
+	$(PYTHON) -m farms.plots charge $(RUN)/charge doc/sensor_charge.png
+	$(PYTHON) -m farms.plots selftest $(RUN)/selftest doc/selftest.png

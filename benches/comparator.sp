@@ -1,0 +1,66 @@
+FARMS comparator decision time
+.include ../cells/farms_comparator.spice
+.include ../cells/farms_integrator.spice
+
+.param cm=0.4 diff=0.03
+
+* SUPPLY AND CONTROLS
+VDD VDD 0 {vdd}
+VTEST TESTS 0 PWL(0 0 5n 0 5.1n {vdd})
+RTEST TESTS TEST 200
+VINTEG INTEGS 0 PWL(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0)
+RINTEG INTEGS INTEG 200
+VFIRE FIRES 0 PULSE(0 {vdd} 25n 0.1n 0.1n 5n 40n)
+RFIRE FIRES FIRE 200
+VRST RSTS 0 0
+RRST RSTS RST 200
+VHALF HALF 0 {vdd/2}
+
+* INPUT LEVELS
+* Each case loads both integrators through their steering switches, then opens them, so the
+* latch fires into the real capacitors. Cases alternate the sign of the difference.
+VMON MONS 0 PWL(0 {cm-diff/2} 30n {cm-diff/2} 35n {cm+diff/2} 70n {cm+diff/2} 75n {cm-diff/2} 110n {cm-diff/2} 115n {cm+diff/2})
+VREP REPS 0 PWL(0 {cm+diff/2} 30n {cm+diff/2} 35n {cm-diff/2} 70n {cm-diff/2} 75n {cm+diff/2} 110n {cm+diff/2} 115n {cm-diff/2})
+RMON MONS MONIN 200
+RREP REPS REPIN 200
+XINTMON MONIN INTEG RST MON VDD 0 farms_integrator
+XINTREP REPIN INTEG RST REP VDD 0 farms_integrator
+
+* DEVICE UNDER TEST
+XCMP MON REP FIRE TEST FLAG VDD 0 farms_comparator
+CFLAG FLAG 0 10f
+
+.control
+set num_threads=1
+save v(fire) v(flag) v(xcmp.outp) v(xcmp.outn) v(half)
+tran 20p 160n
+let split = abs(v(xcmp.outp)-v(xcmp.outn))
+let half = v(half)[0]
+meas tran td1 trig v(fire) val=$&half rise=1 targ split val=$&half rise=1
+meas tran td2 trig v(fire) val=$&half rise=2 targ split val=$&half rise=2
+meas tran td3 trig v(fire) val=$&half rise=3 targ split val=$&half rise=3
+meas tran td4 trig v(fire) val=$&half rise=4 targ split val=$&half rise=4
+meas tran f1 find v(flag) at=35n
+meas tran f2 find v(flag) at=75n
+meas tran f3 find v(flag) at=115n
+meas tran f4 find v(flag) at=155n
+if (td1 gt 0) & (td2 gt 0) & (td3 gt 0) & (td4 gt 0)
+  let worst = td1
+  if td2 gt worst
+    let worst = td2
+  end
+  if td3 gt worst
+    let worst = td3
+  end
+  if td4 gt worst
+    let worst = td4
+  end
+  let decision = worst*1e9
+  echo "decision_ns = $&decision"
+else
+  echo "decision time not measured"
+end
+let wrong = (f1 lt half) + (f2 gt half) + (f3 lt half) + (f4 gt half)
+echo "flag_errors = $&wrong"
+.endc
+.end

@@ -1,0 +1,103 @@
+FARMS datasheet
+===============
+
+FARMS is a 16-word by 16-bit synchronous single-port six-transistor SRAM macro on sky130 1.8 V devices.
+Each rising clock edge starts one read or write. A power-on self-test runs one March element and a
+built-in current sensor compares the write charge of the monitored column (bit 0) with that of a replica
+column, whose cell rail is unpowered in mission mode so that its pull-ups never age. FLAG is asserted when
+the monitored pull-ups have weakened by more than the trip point.
+
+Every figure below says where it comes from. Until the column and the sensor are drawn, every figure is
+from the schematic with estimated wire loads.
+
+Core pins
+---------
+
+The transistor core (farms_core) has these pins. The sequencer (farms_bist), which will own them during
+the self-test and add BIST_START, BIST_OUT and a reset pin, is not built yet.
+
+============  =====  =====  ==========================================================================
+Pin           Dir    Width  Function
+============  =====  =====  ==========================================================================
+CLK           in     1      clock; an access starts at the rising edge, and the high phase must last
+                            at least 3.5 ns because the access timing runs inside it
+CEN           in     1      access enable, active high (a low CEN leaves the array untouched)
+WE            in     1      1 writes, 0 reads
+A0 to A3      in     4      word address, A0 least significant
+D0 to D15     in     16     write data
+Q0 to Q15     out    16     read data, held until the next read, 10 fF load each
+TEST          in     1      self-test mode: sensor on, bypass off, replica column live
+INTEG         in     1      integrators collect the copied rail charge while high
+FIRE          in     1      comparator decides on the rising edge
+FLAG          out    1      1 when the monitored column draws less charge than the trip point allows;
+                            preset to 1 while TEST is low
+VDD, VSS      supply        1.62 to 1.98 V
+============  =====  =====  ==========================================================================
+
+Inputs are captured at the rising clock edge and may change at the falling edge.
+
+Self-test
+---------
+
+The self-test must be clocked at 100 MHz. The integration window is 64 cycles long, and leakage collected
+over a longer window (a slower boot clock) would move the trip point, so the flag is only specified at
+that clock.
+
+=========  ========================  ==============================================================
+Edges      Array                     Sensor
+=========  ========================  ==============================================================
+0          idle                      TEST rises, integrators released from reset, FLAG preset to 1
+1 to 16    idle                      both cell rails settle
+17 to 48   w0 then w1 on every       rails pulled to their set-point by the flips
+           word, descending
+49 to 64   idle                      guard, rails recover from the initialising writes
+65 to 128  ascending (w0, r0, w1,    INTEG high from edge 65 to edge 128
+           r1) on every word
+128        r1 of word 15             FIRE in the second half of the cycle
+129        idle                      FLAG valid, two cycles after the last write (edge 127)
+=========  ========================  ==============================================================
+
+The initialising pass writes 0 and then 1 to each word. A column left all ones by an earlier run would
+otherwise see no flip before the window, and its rail, which the conveyor can only charge, would enter
+the window above its set-point.
+
+Figures and test procedures
+---------------------------
+
+Every figure is measured by a bench of ``signoff/farms.toml`` at the corners and mismatch seeds its row
+names, and judged by ``signoff run``. The values of the last run are in the README's table.
+
+=========================  ==================================================================================
+Figure                     Procedure
+=========================  ==================================================================================
+selftest.fails             Whole core at tt. Three ngspice processes: checkerboard and its inverse written and
+                           read at 100 MHz, then the self-test sequence with fresh cells, and the same with a
+                           100 mV gate source in series with every monitored pull-up. Counts wrong bits, a
+                           fresh run that flags and a shifted run that does not.
+checkerboard.errors        Whole core at 100 MHz: 0x5555/0xAAAA by word, written and read back over all 16
+                           words, then the inverse. Each output is sampled 0.2 ns before the next edge and
+                           counted wrong on the wrong side of VDD/2. ``output_margin_mv`` is the worst
+                           distance from VDD/2.
+read.access_ns             Whole core, four writes and five reads that toggle every output. Rising CLK at 50 %
+                           to Q at 50 % into 10 fF, over every bit that changes, from the second read on.
+sensor.*                   Sensor slice (control, decoder, bit 0's register, both measured columns with their
+                           gates and amplifiers, the other columns' access devices and clock loads, and the
+                           sensor) through the self-test sequence, once with 20 mV and once with 100 mV on every
+                           monitored pull-up, as two processes. Both runs start with the monitored column all
+                           ones and the replica all zeros. FLAG is sampled 0.1 ns before edge 129, the
+                           comparator input (monitored less replica integrator) at FIRE, and the droop is the
+                           largest fall of the monitored rail below VDD from edge 17 to FIRE.
+                           ``trip_diff_mv`` is the 20 mV input less the 100 mV input, and ``trip_point_mv``
+                           the shift at which the straight line through both crosses zero.
+conveyor.phase_margin_deg  Loop gain of each local loop of the conveyor, broken in the bench, with the rail
+                           loaded by its column and decap, idle and with a DC write current drawn from the rail.
+startup.settle_ns          TEST rise, and the end of a supply ramp with TEST held high, to both rails within
+                           10 mV of their final value.
+hold.snm_mv                Largest-square margin of the butterfly of one bit cell instance (both half-cell
+read_snm.snm_mv            curves from one instance, so one mismatch draw), wordline low for hold and high
+read_snm_aged.snm_mv       with both bitlines at VDD for read; aged with 100 mV on both pull-up gates.
+power.power_mw             Whole core in mission mode at 100 MHz, alternating writes and reads over eight words;
+                           VDD charge from edge 2 to the end, times VDD, over the time.
+comparator.decision_ns     Comparator alone with inputs at the sized common mode and 30 mV apart, both signs.
+mission.*                  Sensor with TEST low: replica rail and sensor supply current from a transient.
+=========================  ==================================================================================

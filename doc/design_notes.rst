@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while building FARMS, with its cause and the fix taken. Figures are from
+hand runs on the schematic unless an entry says otherwise.
+
+Array and control
+-----------------
+
+* **Parked replica column fought its own clamps.** The cross-coupled restore pair of the write driver
+  sat on VDD, and with both replica bitlines clamped to 0 V both of its PMOS devices were on. We put a
+  PMOS header enabled only during a write (WEN) under the pair, so it is off while the replica is parked.
+* **Parked replica sense amplifier leaked into the clamped bitlines.** With SAE low the isolation PMOS
+  devices connect the latch, whose PMOS devices then source current into the clamps. The replica's SAE
+  is forced high while TEST is low (farms_column_gate), so the amplifier stays latched with its isolation
+  off. Bit 0 gets the same gate with TEST tied high, so both measured columns see the same delays.
+* **Write charge sensitivity to the write driver.** A single-cell run at tt gave s = 8.4 % per 100 mV
+  with 1 um write-driver devices and 9.6 % with 0.42 um ones, but the weaker driver left writes
+  unfinished inside a 2 ns wordline at ss_cold and fs_hot. We kept 1 um devices and the robust write.
+
+* **Early precharge undid a write.** In the whole core at tt with mismatch, a 0 written into word 15 of
+  bit 0 was lost: precharge came back on while the selected wordline was still half up, and the bitline
+  pulled the written node back through the access device. Bit 0's gated precharge made it the first to
+  show. Two long-channel stages were added in farms_ctrl between the end of the wordline and the
+  precharge, and the read bench then passed at tt on both seeds.
+* **Sense amplifier set and reset both rose** to about 0.7 V during resolution, because a slow long-L
+  input pair and weak loads let both latch nodes sag together. The pair went to 4/0.5 with 1.5 um PMOS
+  loads, and the set and reset pull-downs were skewed strong.
+* **A write could corrupt the output latch.** With SAE low the isolation is open, so a latch node
+  follows a written bitline low. Set and reset are NOR gates with SAEB, so they act only while SAE is
+  high.
+* **A read of 0 was slow** (about 400 ps at tt) through three gates of the SR latch. The reset line
+  also drives the output directly through a NOR2 driver.
+* **The bitline discharged through the latch** on the slow SAE edge, since the isolation was still on
+  when the tail turned on. The tail is driven from SAE through two local inverters (about 80 ps at
+  ss_cold).
+* **PCHB and WEN glitched to 0.7 V** in a CEN-low cycle at ss_cold, because the arm tap came before the
+  registered CEN cleared. The arm stages moved to L = 0.25 um.
+* **WEN rose after WLEN** at tt, because WEN has the heavier gate and load. The wordline segment of the
+  delay chain was lengthened to L = 0.25 um.
+* **WLEN ended 285 to 469 ps after SAE**, because the slow write-chain stage loaded the read-end tap.
+  The write segment now starts with L = 0.3 um stages.
+* **SAE fell 310 ps after PCHB** when it was gated by the heavily loaded PCHB line. It is now taken from
+  the precharge predriver through a small inverter.
+
+Sensor
+------
+
+* **The pass device could not carry 10 uA** before its gate reached the floor set by the amplifier's
+  tail, because the pfet threshold is near 1 V. Pass units went from 2/1 to 4/0.5, which serves at tt.
+  At ss_cold the rails did not start at all on the first cut, see the open items.
+* **Mirrors of different widths gave 0.4 times the intended current**, because the kit's models bin by
+  width. Every mirror is now built from identical repeated units.
+* **The AC operating point landed with every cell metastable** at 0.62 V, drawing 0.4 uA per pull-up and
+  pulling the rail to 1.39 V. The conveyor bench sets .nodeset on the cells and rails.
+* **A 1e6 H loop-break inductor loaded the idle rail**, whose impedance is near 1 Gohm. The bench uses
+  1e12 H.
+* **The start-up boost ended 10 ns after TEST**, because its timing ramp ran from PBIAS, which overshoots
+  while the core starts. A weak PMOS gated by TESTB charges the ramp instead.
+* **The start-up kick stayed on for about 70 ns**, because the pull-down that senses NBIAS was too weak.
+  The core is now up in about 5 ns.
+* **Rails park about 25 mV above the set-point** after start-up, because the pass device closes slowly
+  near zero current and nothing pulls the rail down. The initialising writes (0, then 1, on every word)
+  pull the rails below the set-point before INTEG rises.
+* **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
+  compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
+  ``lt`` and compute settling from vectors.
+* **The whole-core operating point took about 7 minutes** of gmin stepping once the sensor was in. The
+  whole-core and slice benches start from ``uic`` instead: the supply is on at 0 s, every node starts
+  at 0 V except the cells that a bench initialises, and 20 ns pass before the first clock edge.
+
+Benches
+-------
+
+* **PWL instants collided.** Clock points 100 ps apart were printed with four digits, so two instants
+  near 1 us became equal and ngspice warned of non-increasing PWL points, on stderr only, and carried on.
+  Times are now printed with eight digits, and the runner treats that warning as an error.
+* **Maximum time step set by the print step.** ngspice takes the smaller of the print step and a fiftieth
+  of the run as its largest step, so ``.tran 20p`` forced 20 ps steps through idle time. The benches use
+  a 0.5 ns print step and let the sources' breakpoints set the fine steps.
+* **Run ended with "timestep too small".** A constant source written as a single PWL point failed at the
+  last instant of the run. Every bench source is now held by a last point at the end of the run.
+* **First read measured as slow.** Bits that already held the read value never cross, and the first read
+  of a run had no earlier value to compare with. Access time is now taken only on bits that change, from
+  the second read on.

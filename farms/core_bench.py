@@ -1,0 +1,338 @@
+"""Whole-core and slice benches: checkerboard, read access, power, self-test, sensor and column charge."""
+
+import argparse
+import math
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from . import sim, stimulus
+
+CORE_PORTS = ["CLK", "CEN", "WE", "A0", "A1", "A2", "A3", *[f"D{bit}" for bit in range(16)], "TEST", "INTEG", "FIRE"]
+SLICE_PORTS = ["CLK", "CEN", "WE", "A0", "A1", "A2", "A3", "D0", "TEST", "INTEG", "FIRE"]
+OUTPUT_LOAD = "10f"
+SENSOR_NODES = ["xsensor.out_mon", "xsensor.out_rep"]
+
+
+def wordline_load():
+    """Bench-only load: the access devices of the fifteen columns left out of the slice. Each cell has one
+    access device on a low node and one on a high node; the fifteen of each kind on a wordline are merged
+    into one device of their summed width, with both ends tied so that no current flows."""
+    lines = [".subckt farms_wordline_load " + " ".join(f"WL{row}" for row in range(16)) + " VDD VSS"]
+    for row in range(16):
+        lines.append(f"XLOW{row} VSS WL{row} VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.83 ad=1.83 ps=13.2 pd=13.2 nf=1")
+        lines.append(f"XHIGH{row} VDD WL{row} VDD VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.83 ad=1.83 ps=13.2 pd=13.2 nf=1")
+    return "\n".join(lines + [".ends farms_wordline_load"])
+
+
+def aged(folder, top_text, instance, shift):
+    """The top with its monitored column given series gate sources of shift volts, by farms.shift."""
+    netlist = folder / "cells.spice"
+    netlist.write_text(sim.netlist())
+    top = folder / "top_fresh.spice"
+    top.write_text(top_text)
+    out = folder / "top_aged.spice"
+    subprocess.run([sys.executable, "-m", "farms.shift", "--netlist", str(netlist), "--top", str(top), "--instance", instance,
+                    "--cell", "farms_column", "--rail", "VDDC", "--shift", f"{shift}", "--out", str(out)],
+                   check=True, cwd=sim.ROOT)
+    return out.read_text()
+
+
+def core_top(shift=None, folder=None):
+    top = sim.netlist() + "\n" + (sim.CELLS / "farms_sensor.spice").read_text() + "\n" + (sim.CELLS / "farms_core.spice").read_text()
+    if shift:
+        top = sim.netlist() + "\n" + aged(folder, (sim.CELLS / "farms_sensor.spice").read_text() + "\n"
+                                           + (sim.CELLS / "farms_core.spice").read_text(), "XCOL0", shift)
+    return top
+
+
+def slice_top(shift=None, folder=None, sensor=True):
+    own = (sim.CELLS / "farms_sensor.spice").read_text() * sensor + "\n" + wordline_load() + "\n" + (sim.BENCHES / "farms_slice.spice").read_text()
+    if shift:
+        own = aged(folder, own, "XCOL0", shift)
+    return sim.netlist() + "\n" + own
+
+
+def deck(top, plan, vdd, instance, ports, saves, extra=""):
+    sources, stop = stimulus.sources(plan, vdd, ports)
+    return "\n".join([
+        sim.header(), top,
+        "VDD VDD 0 {vdd}", "VVSS VSS 0 0",
+        instance, sources, extra,
+        f".tran 0.5n {stop:.4e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        "save " + " ".join(saves), "run",
+        "wrdata waves.txt " + " ".join(saves), ".endc"])
+
+
+def core_instance():
+    pins = " ".join(["CLK CEN WE A0 A1 A2 A3", *[f"D{bit}" for bit in range(16)], *[f"Q{bit}" for bit in range(16)]])
+    loads = "\n".join(f"CLOAD{bit} Q{bit} VSS {OUTPUT_LOAD}" for bit in range(16))
+    return f"XCORE {pins} TEST INTEG FIRE FLAG VDD VSS farms_core\n{loads}"
+
+
+def slice_instance(rails=None):
+    """The slice with its sensor, or with the rails held by bench sources (rails = (monitored, replica) volts)."""
+    text = ["XSLICE CLK CEN WE A0 A1 A2 A3 D0 Q0 TEST VDDC_MON VDDC_REP VDD VSS farms_slice", f"CLOAD0 Q0 VSS {OUTPUT_LOAD}"]
+    if rails is None:
+        text.append("XSENSOR TEST INTEG FIRE FLAG VDDC_MON VDDC_REP VDD VSS farms_sensor")
+    else:
+        text += [f"VMON VDDC_MON 0 {rails[0]:.4f}", f"VREP VDDC_REP 0 {rails[1]:.4f}"]
+    return "\n".join(text)
+
+
+def opposite_contents(prefix, vdd):
+    """Monitored column all ones, as a finished self-test leaves it, and the replica all zeros."""
+    lines = []
+    for row in range(16):
+        lines.append(f".ic v({prefix}xcol0.xcell{row}.q)={vdd} v({prefix}xcol0.xcell{row}.qb)=0")
+        lines.append(f".ic v({prefix}xcolrep.xcell{row}.q)=0 v({prefix}xcolrep.xcell{row}.qb)={vdd}")
+    return "\n".join(lines)
+
+
+def read_errors(table, plan, vdd, bits, prefix=""):
+    """Wrong bits over the plan's reads, sampled just before the next edge, and the worst margin in mV
+    (negative when wrong)."""
+    errors, margin = 0, math.inf
+    for index, cycle in enumerate(plan):
+        if cycle.expect is None:
+            continue
+        moment = stimulus.edge_time(index + 1) - 0.2e-9
+        for bit in range(bits):
+            volts = sim.value_at(table, f"{prefix}q{bit}", moment)
+            want = cycle.expect >> bit & 1
+            signed = (volts - vdd / 2) * (1 if want else -1)
+            errors += signed <= 0
+            margin = min(margin, signed * 1e3)
+    return errors, margin
+
+
+# CHECKERBOARD
+
+def checkerboard():
+    _, vdd, _ = sim.conditions()
+    plan = stimulus.checkerboard()
+    folder = sim.run_folder("checkerboard")
+    saves = [f"v(q{bit})" for bit in range(16)]
+    sim.simulate(folder, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
+    table = sim.read_table(folder / "waves.txt", [f"v(q{bit})" for bit in range(16)])
+    table = {name.replace("v(", "").replace(")", ""): values for name, values in table.items()}
+    errors, margin = read_errors(table, plan, vdd, 16)
+    return {"errors": errors, "output_margin_mv": margin}
+
+
+# READ ACCESS
+
+def access_times(table, plan, vdd, bits):
+    """Clock to 50 % of the output, for every bit that changes on a read after the first."""
+    times, previous = [], None
+    for index, cycle in enumerate(plan):
+        if cycle.expect is None:
+            continue
+        edge = stimulus.edge_time(index)
+        for bit in range(bits * (previous is not None)):
+            want = cycle.expect >> bit & 1
+            if (previous >> bit & 1) == want:
+                continue
+            moment = sim.crossing(table, f"q{bit}", vdd / 2, edge, edge + stimulus.PERIOD, rising=bool(want))
+            times.append(math.inf if moment is None else moment - edge)
+        previous = cycle.expect
+    return times
+
+
+def read():
+    _, vdd, _ = sim.conditions()
+    plan = stimulus.access()
+    folder = sim.run_folder("read")
+    saves = [f"v(q{bit})" for bit in range(16)]
+    sim.simulate(folder, "read access", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
+    table = {name.replace("v(", "").replace(")", ""): values
+             for name, values in sim.read_table(folder / "waves.txt", saves).items()}
+    errors, _ = read_errors(table, plan, vdd, 16)
+    times = access_times(table, plan, vdd, 16)
+    return {"access_ns": max(times) * 1e9, "fastest_ns": min(times) * 1e9, "errors": errors}
+
+
+# POWER
+
+def power():
+    _, vdd, _ = sim.conditions()
+    plan = stimulus.power()
+    folder = sim.run_folder("power")
+    saves = ["i(vdd)", *[f"v(q{bit})" for bit in range(16)]]
+    sim.simulate(folder, "power", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
+    table = sim.read_table(folder / "waves.txt", saves)
+    start, stop = stimulus.edge_time(2), stimulus.edge_time(len(plan))
+    time, current = table["time"], table["i(vdd)"]
+    window = (time >= start) & (time <= stop)
+    charge = numpy.trapezoid(-current[window], time[window])
+    mw = charge * vdd / (stop - start) * 1e3
+    table = {name.replace("v(", "").replace(")", ""): values for name, values in table.items()}
+    errors, _ = read_errors(table, plan, vdd, 16)
+    return {"power_mw": mw, "errors": errors}
+
+
+# SELF-TEST AND SENSOR
+
+def march_figures(table, plan, vdd, prefix, nodes):
+    """Flag at the valid instant, comparator input at FIRE, rail droop during the test writes."""
+    integrate, last_write, fire, flag_cycle = stimulus.march_edges(plan)
+    valid = stimulus.edge_time(last_write + 2) - 0.1e-9
+    fire_time = stimulus.edge_time(fire) + stimulus.PERIOD / 2
+    flag = int(sim.value_at(table, "flag", valid) > vdd / 2)
+    monitored = sim.value_at(table, nodes[0], fire_time)
+    replica = sim.value_at(table, nodes[1], fire_time)
+    time = table["time"]
+    writes = (time >= stimulus.edge_time(stimulus.SETTLE + 1)) & (time <= stimulus.edge_time(fire))
+    droop = float(numpy.max(vdd - table["vddc_mon"][writes]))
+    settled = stimulus.edge_time(integrate)
+    return {"flag": flag, "difference_mv": (monitored - replica) * 1e3, "monitored_v": monitored, "replica_v": replica,
+            "droop_mv": droop * 1e3,
+            "rail_mon_v": sim.value_at(table, "vddc_mon", settled), "rail_rep_v": sim.value_at(table, "vddc_rep", settled)}
+
+
+def start_march(name, top, instance, ports, nodes, bits, vdd, prefix):
+    plan = stimulus.march()
+    folder = sim.run_folder(name)
+    saves = ["v(flag)", *[f"v({node})" for node in nodes], *[f"v(q{bit})" for bit in range(bits)]]
+    process = sim.start(folder, name, deck(top(folder), plan, vdd, instance, ports, saves, opposite_contents(prefix, vdd)))
+    return folder, process, plan, saves
+
+
+def collect(folder, process, plan, saves, vdd, bits, nodes):
+    sim.finish(folder, process)
+    table = {name.replace("v(", "").replace(")", ""): values
+             for name, values in sim.read_table(folder / "waves.txt", saves).items()}
+    errors, _ = read_errors(table, plan, vdd, bits)
+    figures = march_figures(table, plan, vdd, "", nodes)
+    figures["errors"] = errors
+    return figures
+
+
+def trip_point(small, large, shifts=(20.0, 100.0)):
+    """Shift in mV at which the comparator input crosses zero, on the straight line through the two
+    runs. Extrapolates when the trip lies outside them."""
+    if small == large:
+        raise ValueError("both shifts gave the same comparator input, so there is no trip point")
+    return shifts[0] + (shifts[1] - shifts[0]) * small / (small - large)
+
+
+def sensor():
+    """The slice, once with a 20 mV and once with a 100 mV shift, as two processes."""
+    _, vdd, _ = sim.conditions()
+    nodes = ["vddc_mon", "vddc_rep", *SENSOR_NODES]
+    figures = {}
+    runs = {}
+    for shift in (0.02, 0.1):
+        name = f"shift{round(shift * 1e3)}"
+        top = lambda folder, shift=shift: slice_top(shift, folder)
+        runs[name] = start_march(name, top, slice_instance(), SLICE_PORTS, nodes, 1, vdd, "xslice.")
+    results = {name: collect(*run, vdd, 1, SENSOR_NODES) for name, run in runs.items()}
+    small, large = results["shift20"], results["shift100"]
+    figures["flag_shift20"] = small["flag"]
+    figures["flag_shift100"] = large["flag"]
+    figures["trip_diff_mv"] = small["difference_mv"] - large["difference_mv"]
+    figures["rail_droop_mv"] = max(small["droop_mv"], large["droop_mv"])
+    figures["difference20_mv"] = small["difference_mv"]
+    figures["difference100_mv"] = large["difference_mv"]
+    figures["trip_point_mv"] = trip_point(small["difference_mv"], large["difference_mv"])
+    figures["integrator_mon_v"] = small["monitored_v"]
+    figures["rail_mon_v"] = small["rail_mon_v"]
+    figures["rail_rep_v"] = small["rail_rep_v"]
+    figures["read_errors"] = small["errors"] + large["errors"]
+    return figures
+
+
+def selftest():
+    """Whole core at typical: checkerboard and inverse, then the self-test fresh and with a 100 mV shift.
+    The three simulations run as separate processes."""
+    _, vdd, _ = sim.conditions()
+    nodes = ["xcore.vddc_mon", "xcore.vddc_rep", *[f"xcore.{node}" for node in SENSOR_NODES]]
+    plan = stimulus.checkerboard()
+    folder = sim.run_folder("selftest_checkerboard")
+    saves = [f"v(q{bit})" for bit in range(16)]
+    board = (folder, sim.start(folder, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves)))
+    fresh = start_march("selftest_fresh", lambda folder: core_top(), core_instance(), CORE_PORTS, nodes, 16, vdd, "xcore.")
+    shifted = start_march("selftest_shift100", lambda folder: core_top(0.1, folder), core_instance(), CORE_PORTS, nodes, 16, vdd, "xcore.")
+    sim.finish(*board)
+    table = {name.replace("v(", "").replace(")", ""): values
+             for name, values in sim.read_table(board[0] / "waves.txt", saves).items()}
+    board_errors, _ = read_errors(table, plan, vdd, 16)
+    results = {}
+    for name, run in (("fresh", fresh), ("shifted", shifted)):
+        folder, process, march_plan, march_saves = run
+        sim.finish(folder, process)
+        table = {word.replace("v(", "").replace(")", "").replace("xcore.", ""): values
+                 for word, values in sim.read_table(folder / "waves.txt", march_saves).items()}
+        errors, _ = read_errors(table, march_plan, vdd, 16)
+        figures = march_figures(table, march_plan, vdd, "", SENSOR_NODES)
+        figures["errors"] = errors
+        results[name] = figures
+    wrong_flags = (results["fresh"]["flag"] != 0) + (results["shifted"]["flag"] != 1)
+    return {"fails": board_errors + results["fresh"]["errors"] + results["shifted"]["errors"] + wrong_flags,
+            "checkerboard_errors": board_errors, "march_errors": results["fresh"]["errors"] + results["shifted"]["errors"],
+            "flag_fresh": results["fresh"]["flag"], "flag_shift100": results["shifted"]["flag"],
+            "difference_fresh_mv": results["fresh"]["difference_mv"], "difference_shift100_mv": results["shifted"]["difference_mv"]}
+
+
+# COLUMN CHARGE AGAINST SHIFT
+
+def charge(shifts=(0.0, 0.05, 0.1, 0.15), setpoint=0.09):
+    """Charge drawn from the monitored rail over the March window, with the rails held by bench sources
+    at the set-point. One process for each shift."""
+    corner, vdd, _ = sim.conditions()
+    # held rails need no settling or guard cycles
+    plan = stimulus.march(reads=False, settle=1, guard=2)
+    integrate, last_write, fire, _ = stimulus.march_edges(plan)
+    start, stop = stimulus.edge_time(integrate), stimulus.edge_time(fire)
+    runs = {}
+    for shift in shifts:
+        folder = sim.run_folder(f"charge_{round(shift * 1e3)}")
+        top = slice_top(shift, folder, sensor=False) if shift else slice_top(sensor=False)
+        saves = ["i(vmon)", "i(vrep)", "v(q0)"]
+        runs[shift] = (folder, sim.start(folder, f"charge {shift}", deck(top, plan, vdd, slice_instance((vdd - setpoint, vdd - setpoint)),
+                                                                          SLICE_PORTS, saves)))
+    figures = {}
+    for shift, (folder, process) in runs.items():
+        sim.finish(folder, process)
+        table = sim.read_table(folder / "waves.txt", ["i(vmon)", "i(vrep)"])
+        time = table["time"]
+        window = (time >= start) & (time <= stop)
+        figures[f"charge{round(shift * 1e3)}_fc"] = float(numpy.trapezoid(-table["i(vmon)"][window], time[window]) * 1e15)
+        figures[f"replica{round(shift * 1e3)}_fc"] = float(numpy.trapezoid(-table["i(vrep)"][window], time[window]) * 1e15)
+    if 0.0 in shifts and 0.1 in shifts:
+        figures["s_pct"] = (1 - figures["charge100_fc"] / figures["charge0_fc"]) * 100
+    return figures
+
+
+BENCHES = {"checkerboard": checkerboard, "read": read, "power": power, "selftest": selftest, "sensor": sensor, "charge": charge}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    options = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        figures = BENCHES[options.bench]()
+    except (sim.SimulationError, subprocess.CalledProcessError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if value is None or isinstance(value, float) and not math.isfinite(value):
+            print(f"error: {name} could not be measured", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # simulation cost, for the time budget
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
