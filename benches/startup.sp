@@ -47,7 +47,7 @@ XLREPB REPB VDDB 0 rail_load
 
 .control
 set num_threads=1
-save v(mona) v(repa) v(monb) v(repb)
+save v(mona) v(repa) v(monb) v(repb) v(vdda) v(vddb)
 tran 0.1n 520n
 let tramp = 120n
 let tref = 20n
@@ -57,6 +57,12 @@ foreach case a b
   let outside = (abs(v(mon$case)-fmon) gt 0.01) + (abs(v(rep$case)-frep) gt 0.01)
   let tlast = vecmax((outside gt 0)*time)
   let settle = (tlast-tref)*1e9
+  let fsup = v(vdd$case)[length(v(vdd$case))-1]
+  * A rail that never starts sits still and would read as settled, so it reports 1000 ns.
+  if (fmon lt 0.8*fsup) | (frep lt 0.8*fsup)
+    let settle = 1000
+    echo "case $case: a rail did not start"
+  end
   echo "settle_ns = $&settle"
   if tlast gt 500n
     echo "case $case: rails still outside the 10 mV band at the end of the run"
