@@ -62,6 +62,28 @@ Sensor
 * **Rails park about 25 mV above the set-point** after start-up, because the pass device closes slowly
   near zero current and nothing pulls the rail down. The initialising writes (0, then 1, on every word)
   pull the rails below the set-point before INTEG rises.
+* **Bias locked near zero current at ss_cold and sf_cold.** The start-up device ties PBIAS to NBIAS, and
+  with cold slow NMOS its kick stays on, drains the NBIAS diode and holds the core at 0.15 uA (1.94 uA at
+  tt). Feeding it from VDD started both rails there but took over 450 ns and slowed tt to 180 ns, so it
+  was not kept. Still open.
+* **Pass gate cannot swing low at ss_cold.** With the set-point near the rail, the input pair's tail
+  sits near 0.85 V, and a PMOS diode or gate driven from it needs about 0.5 V. A folded-cascode
+  amplifier let the pass gate swing, but at tt the rail then overshot to 1.78 V against a 1.716 V
+  set-point and was not pulled back. Still open.
+* **Idle phase margin of 16 to 18 degrees at ff_hot and fs_hot.** At idle the pass-gate diode is starved,
+  so the pass-gate node is high impedance and makes a second low pole beside the rail pole. Still open:
+  it needs a zero or pole splitting at the pass gate.
+* **Rail collapsed under write current at ff_hot** (1.33 V at 10 uA) with a pass-to-diode ratio of 8.
+  The diode went to 4 units: 1.84 V, and 42 and 53 degrees under write current at ff_hot and fs_hot.
+* **Slow start-up at ff_hot and fs_hot** (about 390 and 410 ns). After the overshoot, off-leakage of the
+  pass and copy devices at 105 C lets the rail creep up, and nothing pulls it back once the bleed ends.
+  Still open.
+* **Mission current of 1.6 uA at ff_hot** from the copy legs and the short-channel bypass twin. The copy
+  cascode gate is pulled to VDD in mission mode and the bypass and its twin went to L = 0.5 um, which
+  gives 223 nA. The rest is the replica pass device leaking into the clamped rail, which the leakage
+  twins require.
+* **Comparator undecided at sf_cold.** At FIRE the input-pair drains are kicked to about -0.45 V and the
+  outputs then rise slowly together. The cause is not established yet.
 * **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
   compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
   ``lt`` and compute settling from vectors.

@@ -136,6 +136,12 @@ def _nodes_and_cell(line):
     return plain[:-1], plain[-1]
 
 
+def _same(first, second):
+    """A repeated definition is harmless when it is the same text, since ngspice keeps the first.
+    The sign-off netlist writes a child's definition again under each parent."""
+    return [line.words for line in [first.head, *first.body]] == [line.words for line in [second.head, *second.body]]
+
+
 def parse(path, deck=False):
     path = Path(path)
     if not path.is_file():
@@ -170,10 +176,11 @@ def parse(path, deck=False):
             if not current:
                 raise NetlistError(f"{line.where}: .ends without .subckt")
             current.body.append(line)
-            if current.name.lower() in subcircuits:
-                raise NetlistError(f"{line.where}: subcircuit {current.name} is defined twice")
-            subcircuits[current.name.lower()] = current
-            items.append(current)
+            if current.name.lower() not in subcircuits:
+                subcircuits[current.name.lower()] = current
+                items.append(current)
+            elif not _same(subcircuits[current.name.lower()], current):
+                raise NetlistError(f"{line.where}: subcircuit {current.name} is defined twice, differently")
             current = None
         else:
             _check_element(line)
@@ -311,9 +318,9 @@ def insert_shift(netlist_paths, top_path, instance, cell, rail, shift):
         if Path(path).resolve() == top_path.resolve():
             continue
         for name, definition in parse(path).subcircuits.items():
-            if name in library:
+            if name in library and not _same(library[name], definition):
                 raise NetlistError(f"subcircuit {definition.name} is defined twice ({library[name].where}, {definition.where})")
-            library[name] = definition
+            library.setdefault(name, definition)
     for name, definition in top.subcircuits.items():
         if name in library:
             raise NetlistError(f"subcircuit {definition.name} is defined twice ({library[name].where}, {definition.where})")

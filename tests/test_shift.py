@@ -181,3 +181,17 @@ def test_binary_file_fails(tmp_path):
     netlist.write_bytes(bytes(range(256)))
     with pytest.raises(NetlistError):
         insert_shift([netlist], CASES / "core.spice", "xcol0", "small_column", "VDDC", 0.1)
+
+
+# REPEATED DEFINITIONS
+
+def test_identical_repeated_definition_is_accepted():
+    plain = insert_shift([CASES / "cells.spice"], CASES / "core.spice", "xcol0", "small_column", "VDDC", 0.1)
+    repeated = insert_shift([CASES / "cells_repeated.spice"], CASES / "core.spice", "xcol0", "small_column", "VDDC", 0.1)
+    assert repeated[1] == plain[1]
+    assert sources(repeated[0]) == sources(plain[0])
+
+
+def test_differing_repeated_definition_fails():
+    with pytest.raises(NetlistError):
+        insert_shift([CASES / "cells_conflict.spice"], CASES / "core.spice", "xcol0", "small_column", "VDDC", 0.1)
