@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 RUN ?= /tmp/farms-runs
+# a whole core with mismatch models takes about 2.9 GB, so six at once fit in 24 GB
+JOBS ?= 6
 
 .PHONY: check test signoff selftest charge plots lock
 
@@ -19,7 +21,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -178,9 +178,9 @@ def power():
 
 # SELF-TEST AND SENSOR
 
-def march_figures(table, plan, vdd, prefix, nodes):
+def march_figures(table, plan, vdd, nodes):
     """Flag at the valid instant, comparator input at FIRE, rail droop during the test writes."""
-    integrate, last_write, fire, flag_cycle = stimulus.march_edges(plan)
+    integrate, last_write, fire, _ = stimulus.march_edges(plan)
     valid = stimulus.edge_time(last_write + 2) - 0.1e-9
     fire_time = stimulus.edge_time(fire) + stimulus.PERIOD / 2
     flag = int(sim.value_at(table, "flag", valid) > vdd / 2)
@@ -203,12 +203,13 @@ def start_march(name, top, instance, ports, nodes, bits, vdd, prefix):
     return folder, process, plan, saves
 
 
-def collect(folder, process, plan, saves, vdd, bits, nodes):
+def collect(folder, process, plan, saves, vdd, bits, nodes, instance=""):
+    """Figures of a finished self-test run; instance is the prefix taken off the saved node names."""
     sim.finish(folder, process)
-    table = {name.replace("v(", "").replace(")", ""): values
+    table = {name.replace("v(", "").replace(")", "").replace(instance, ""): values
              for name, values in sim.read_table(folder / "waves.txt", saves).items()}
     errors, _ = read_errors(table, plan, vdd, bits)
-    figures = march_figures(table, plan, vdd, "", nodes)
+    figures = march_figures(table, plan, vdd, nodes)
     figures["errors"] = errors
     return figures
 
@@ -249,29 +250,22 @@ def sensor():
 
 def selftest():
     """Whole core at typical: checkerboard and inverse, then the self-test fresh and with a 100 mV shift.
-    The three simulations run as separate processes."""
+    The three simulations run one after another, because a whole core with mismatch models takes about
+    2.9 GB and the sign-off run already fills the memory with other whole-core runs."""
     _, vdd, _ = sim.conditions()
     nodes = ["xcore.vddc_mon", "xcore.vddc_rep", *[f"xcore.{node}" for node in SENSOR_NODES]]
     plan = stimulus.checkerboard()
     folder = sim.run_folder("selftest_checkerboard")
     saves = [f"v(q{bit})" for bit in range(16)]
-    board = (folder, sim.start(folder, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves)))
-    fresh = start_march("selftest_fresh", lambda folder: core_top(), core_instance(), CORE_PORTS, nodes, 16, vdd, "xcore.")
-    shifted = start_march("selftest_shift100", lambda folder: core_top(0.1, folder), core_instance(), CORE_PORTS, nodes, 16, vdd, "xcore.")
-    sim.finish(*board)
+    sim.simulate(folder, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
     table = {name.replace("v(", "").replace(")", ""): values
-             for name, values in sim.read_table(board[0] / "waves.txt", saves).items()}
+             for name, values in sim.read_table(folder / "waves.txt", saves).items()}
     board_errors, _ = read_errors(table, plan, vdd, 16)
     results = {}
-    for name, run in (("fresh", fresh), ("shifted", shifted)):
-        folder, process, march_plan, march_saves = run
-        sim.finish(folder, process)
-        table = {word.replace("v(", "").replace(")", "").replace("xcore.", ""): values
-                 for word, values in sim.read_table(folder / "waves.txt", march_saves).items()}
-        errors, _ = read_errors(table, march_plan, vdd, 16)
-        figures = march_figures(table, march_plan, vdd, "", SENSOR_NODES)
-        figures["errors"] = errors
-        results[name] = figures
+    for name, shift in (("fresh", None), ("shifted", 0.1)):
+        run = start_march(f"selftest_{'fresh' if shift is None else 'shift100'}",
+                          lambda folder, shift=shift: core_top(shift, folder), core_instance(), CORE_PORTS, nodes, 16, vdd, "xcore.")
+        results[name] = collect(*run, vdd, 16, SENSOR_NODES, "xcore.")
     wrong_flags = (results["fresh"]["flag"] != 0) + (results["shifted"]["flag"] != 1)
     return {"fails": board_errors + results["fresh"]["errors"] + results["shifted"]["errors"] + wrong_flags,
             "checkerboard_errors": board_errors, "march_errors": results["fresh"]["errors"] + results["shifted"]["errors"],
