@@ -6,7 +6,7 @@ RUN ?= /tmp/farms-runs
 # a whole core with mismatch models takes about 2.9 GB, so six at once fit in 24 GB
 JOBS ?= 6
 
-.PHONY: check test signoff selftest charge plots lock
+.PHONY: check test signoff selftest charge plots
 
 # main job: whole-macro self-test at typical
 selftest:
@@ -22,9 +22,6 @@ test:
 
 signoff:
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
-
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 # column write charge against pull-up shift at every corner
 charge:
