@@ -10,6 +10,16 @@ the monitored pull-ups have weakened by more than the trip point.
 Every figure below says where it comes from. Until the column and the sensor are drawn, every figure is
 from the schematic with estimated wire loads.
 
+Plots
+-----
+
+Both plots are made by ``make plots`` (farms/plots.py) and are from the schematic. The charge plot is
+from the run of ``make charge`` in doc/sensor_charge.rst. The self-test plot is from the self-test bench
+of the CI run that the README's table names: rails and integrators with fresh cells and with a 100 mV
+shift, INTEG rise and FIRE marked.
+
+.. image:: selftest.png
+
 Core pins
 ---------
 

@@ -23,6 +23,15 @@ Array and control
   pulled the written node back through the access device. Bit 0's gated precharge made it the first to
   show. Two long-channel stages were added in farms_ctrl between the end of the wordline and the
   precharge, and the read bench then passed at tt on both seeds.
+* **A read of 1 was lost at ss_cold with mismatch** (checkerboard, sample 1, word 6, bit 11). A rerun of
+  that sample with the column's nodes saved showed the write of the 1 completing, the cell holding it
+  up to the read, and BLB falling 0.2 V below BL when SAE rose, yet the output stayed at 0. The fault
+  is in the amplifier's set path to its output latch, which at ss_cold with this mismatch draw does not
+  flip the latch. Not fixed yet, and listed in signoff/pending.
+* **Power is 0.54 mW at tt**, over the 0.5 mW limit and far over the 0.29 mW budget. Reads let every
+  bitline fall almost to 0 V before the wordline ends (seen at tt: BL from 1.8 V to 0.01 V in about
+  500 ps), which costs about 1 pJ a read across 17 columns. Ending the wordline sooner after SAE is the
+  next step. Listed in signoff/pending.
 * **Sense amplifier set and reset both rose** to about 0.7 V during resolution, because a slow long-L
   input pair and weak loads let both latch nodes sag together. The pair went to 4/0.5 with 1.5 um PMOS
   loads, and the set and reset pull-downs were skewed strong.
