@@ -25,7 +25,7 @@ schematic.
      - Pass and copy units are large, saturated and repeated, with the copy drain held at the rail by a
        common-gate PMOS under a local loop. Common centroid waits for the sensor layout.
      - ``sensor.trip_point_mv`` (project row sensor_trip_point, 50 to 70 mV) at every corner with two
-       seeds. The 40-seed run at tt with 20 and 100 mV is not built yet as a make target.
+       seeds. The 40-seed run at tt with 20 and 100 mV is not built yet (sensor_seeds in signoff/pending).
    * - R2
      - A flipped-voltage-follower conveyor passes its bias through the pass device, 315 fC over the
        window, as large as the signal.
@@ -73,7 +73,7 @@ schematic.
      - Trip centred at 60 mV and held to 50 to 70 mV, leakage twins on both rails (an off clamp on the
        monitored rail, an off bypass on the replica rail).
      - ``sensor.trip_point_mv`` at every corner. The sweep from 0 to 150 mV at all five corners is not
-       built yet as a make target.
+       built yet (sensor_sweep in signoff/pending).
    * - R9
      - With s at 5 % and V_end at 0.5 V the trip difference is 20 mV, under the 30 mV row.
      - serious

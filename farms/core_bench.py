@@ -111,17 +111,20 @@ def read_errors(table, plan, vdd, bits, prefix=""):
     return errors, margin
 
 
+def run_core(name, title, plan, vdd, extra=()):
+    """One whole-core run of the plan; the table of the outputs (q0 to q15) and of the extra vectors."""
+    folder = sim.run_folder(name)
+    saves = [*extra, *[f"v(q{bit})" for bit in range(16)]]
+    sim.simulate(folder, title, deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
+    return {word[2:-1] if word.startswith("v(") else word: values for word, values in sim.read_table(folder / "waves.txt", saves).items()}
+
+
 # CHECKERBOARD
 
 def checkerboard():
     _, vdd, _ = sim.conditions()
     plan = stimulus.checkerboard()
-    folder = sim.run_folder("checkerboard")
-    saves = [f"v(q{bit})" for bit in range(16)]
-    sim.simulate(folder, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
-    table = sim.read_table(folder / "waves.txt", [f"v(q{bit})" for bit in range(16)])
-    table = {name.replace("v(", "").replace(")", ""): values for name, values in table.items()}
-    errors, margin = read_errors(table, plan, vdd, 16)
+    errors, margin = read_errors(run_core("checkerboard", "checkerboard", plan, vdd), plan, vdd, 16)
     return {"errors": errors, "output_margin_mv": margin}
 
 
@@ -147,11 +150,7 @@ def access_times(table, plan, vdd, bits):
 def read():
     _, vdd, _ = sim.conditions()
     plan = stimulus.access()
-    folder = sim.run_folder("read")
-    saves = [f"v(q{bit})" for bit in range(16)]
-    sim.simulate(folder, "read access", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
-    table = {name.replace("v(", "").replace(")", ""): values
-             for name, values in sim.read_table(folder / "waves.txt", saves).items()}
+    table = run_core("read", "read access", plan, vdd)
     errors, _ = read_errors(table, plan, vdd, 16)
     times = access_times(table, plan, vdd, 16)
     return {"access_ns": max(times) * 1e9, "fastest_ns": min(times) * 1e9, "errors": errors}
@@ -162,16 +161,12 @@ def read():
 def power():
     _, vdd, _ = sim.conditions()
     plan = stimulus.power()
-    folder = sim.run_folder("power")
-    saves = ["i(vdd)", *[f"v(q{bit})" for bit in range(16)]]
-    sim.simulate(folder, "power", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
-    table = sim.read_table(folder / "waves.txt", saves)
+    table = run_core("power", "power", plan, vdd, ["i(vdd)"])
     start, stop = stimulus.edge_time(2), stimulus.edge_time(len(plan))
     time, current = table["time"], table["i(vdd)"]
     window = (time >= start) & (time <= stop)
     charge = numpy.trapezoid(-current[window], time[window])
     mw = charge * vdd / (stop - start) * 1e3
-    table = {name.replace("v(", "").replace(")", ""): values for name, values in table.items()}
     errors, _ = read_errors(table, plan, vdd, 16)
     return {"power_mw": mw, "errors": errors}
 
@@ -255,12 +250,7 @@ def selftest():
     _, vdd, _ = sim.conditions()
     nodes = ["xcore.vddc_mon", "xcore.vddc_rep", *[f"xcore.{node}" for node in SENSOR_NODES]]
     plan = stimulus.checkerboard()
-    folder = sim.run_folder("selftest_checkerboard")
-    saves = [f"v(q{bit})" for bit in range(16)]
-    sim.simulate(folder, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
-    table = {name.replace("v(", "").replace(")", ""): values
-             for name, values in sim.read_table(folder / "waves.txt", saves).items()}
-    board_errors, _ = read_errors(table, plan, vdd, 16)
+    board_errors, _ = read_errors(run_core("selftest_checkerboard", "checkerboard", plan, vdd), plan, vdd, 16)
     results = {}
     for name, shift in (("fresh", None), ("shifted", 0.1)):
         run = start_march(f"selftest_{'fresh' if shift is None else 'shift100'}",
