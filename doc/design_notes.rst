@@ -111,6 +111,10 @@ Benches
   a 0.5 ns print step and let the sources' breakpoints set the fine steps.
 * **Run ended with "timestep too small".** A constant source written as a single PWL point failed at the
   last instant of the run. Every bench source is now held by a last point at the end of the run.
+* **Checkerboard samples looked alike at tt.** Both seeds gave no wrong bit and the same output margin,
+  which sits at the rail, so only the printed run time told the samples apart. The checkerboard bench
+  now also prints its slowest output edge (1.466 and 1.484 ns at tt on the two seeds), which mismatch
+  does move.
 * **First read measured as slow.** Bits that already held the read value never cross, and the first read
   of a run had no earlier value to compare with. Access time is now taken only on bits that change, from
   the second read on.

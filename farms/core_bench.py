@@ -124,8 +124,11 @@ def run_core(name, title, plan, vdd, extra=()):
 def checkerboard():
     _, vdd, _ = sim.conditions()
     plan = stimulus.checkerboard()
-    errors, margin = read_errors(run_core("checkerboard", "checkerboard", plan, vdd), plan, vdd, 16)
-    return {"errors": errors, "output_margin_mv": margin}
+    table = run_core("checkerboard", "checkerboard", plan, vdd)
+    errors, margin = read_errors(table, plan, vdd, 16)
+    # the slowest output edge shows mismatch at work where every bit is right and the margin is the rail
+    times = [moment for moment in access_times(table, plan, vdd, 16) if math.isfinite(moment)]
+    return {"errors": errors, "output_margin_mv": margin, "slowest_read_ns": max(times) * 1e9}
 
 
 # READ ACCESS
