@@ -87,7 +87,7 @@ selftest.fails             Whole core at tt. Three ngspice processes: checkerboa
 checkerboard.errors        Whole core at 100 MHz: 0x5555/0xAAAA by word, written and read back over all 16
                            words, then the inverse. Each output is sampled 0.2 ns before the next edge and
                            counted wrong on the wrong side of VDD/2. ``output_margin_mv`` is the worst
-                           distance from VDD/2.
+                           distance from VDD/2, ``slowest_read_ns`` the slowest output edge.
 read.access_ns             Whole core, four writes and five reads that toggle every output. Rising CLK at 50 %
                            to Q at 50 % into 10 fF, over every bit that changes, from the second read on.
 sensor.*                   Sensor slice (control, decoder, bit 0's register, both measured columns with their
