@@ -94,7 +94,7 @@ def opposite_contents(prefix, vdd):
     return "\n".join(lines)
 
 
-def read_errors(table, plan, vdd, bits, prefix=""):
+def read_errors(table, plan, vdd, bits):
     """Wrong bits over the plan's reads, sampled just before the next edge, and the worst margin in mV
     (negative when wrong)."""
     errors, margin = 0, math.inf
@@ -103,7 +103,7 @@ def read_errors(table, plan, vdd, bits, prefix=""):
             continue
         moment = stimulus.edge_time(index + 1) - 0.2e-9
         for bit in range(bits):
-            volts = sim.value_at(table, f"{prefix}q{bit}", moment)
+            volts = sim.value_at(table, f"q{bit}", moment)
             want = cycle.expect >> bit & 1
             signed = (volts - vdd / 2) * (1 if want else -1)
             errors += signed <= 0
@@ -111,12 +111,18 @@ def read_errors(table, plan, vdd, bits, prefix=""):
     return errors, margin
 
 
+def vectors(folder, saves, instance=""):
+    """The run's saved vectors, voltages named by their node without v( ) and without the instance prefix."""
+    return {(word[2:-1] if word.startswith("v(") else word).replace(instance, ""): values
+            for word, values in sim.read_table(folder / "waves.txt", saves).items()}
+
+
 def run_core(name, title, plan, vdd, extra=()):
     """One whole-core run of the plan; the table of the outputs (q0 to q15) and of the extra vectors."""
     folder = sim.run_folder(name)
     saves = [*extra, *[f"v(q{bit})" for bit in range(16)]]
     sim.simulate(folder, title, deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
-    return {word[2:-1] if word.startswith("v(") else word: values for word, values in sim.read_table(folder / "waves.txt", saves).items()}
+    return vectors(folder, saves)
 
 
 # CHECKERBOARD
@@ -204,8 +210,7 @@ def start_march(name, top, instance, ports, nodes, bits, vdd, prefix):
 def collect(folder, process, plan, saves, vdd, bits, nodes, instance=""):
     """Figures of a finished self-test run; instance is the prefix taken off the saved node names."""
     sim.finish(folder, process)
-    table = {name.replace("v(", "").replace(")", "").replace(instance, ""): values
-             for name, values in sim.read_table(folder / "waves.txt", saves).items()}
+    table = vectors(folder, saves, instance)
     errors, _ = read_errors(table, plan, vdd, bits)
     figures = march_figures(table, plan, vdd, nodes)
     figures["errors"] = errors
