@@ -10,9 +10,10 @@ XSDP SAED SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 p
 XSDN SAED SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 nf=1
 
 * LATCH
-* input pair 4 x 0.5 um for an offset near 4 mV sigma
-XLNL SL SLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XLNR SLB SL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* Input pair 2 x 0.3 um, offset near 6 mV sigma against the 95 mV that the latch holds at ss_cold.
+* Every read charges one latch node back from the supply, and 4 x 0.5 um cost 0.04 mW of 0.52 mW at tt.
+XLNL SL SLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XLNR SLB SL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 * the loads start off with both nodes at VDD and matter only after the split has grown
 XLPL SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
 XLPR SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1

@@ -44,7 +44,8 @@ FLAG          out    1      1 when the monitored column draws less charge than t
 VDD, VSS      supply        1.62 to 1.98 V
 ============  =====  =====  ==========================================================================
 
-Inputs are captured at the rising clock edge and may change at the falling edge.
+Inputs are captured at the rising clock edge and may change at the falling edge. The data registers are
+clocked only when WE is high at the rising edge, so a read leaves them holding the last written word.
 
 Self-test
 ---------
@@ -110,4 +111,9 @@ power.power_mw             Whole core in mission mode at 100 MHz, alternating wr
                            VDD charge from edge 2 to the end, times VDD, over the time.
 comparator.decision_ns     Comparator alone with inputs at the sized common mode and 30 mV apart, both signs.
 mission.*                  Sensor with TEST low: replica rail and sensor supply current from a transient.
+sense_amp.wrong_reads      One sense amplifier replaying the core's SAE edge and bitline fall at ss_cold, six
+                           reads that each turn the output over, three at the core's split and three at half.
+column.errors              Column alone, driven by the core's control, decoder and data register: checkerboard
+                           and inverse, a read wrong when the split at wordline fall is under 50 mV or of the
+                           wrong sign.
 =========================  ==================================================================================

@@ -23,15 +23,31 @@ Array and control
   pulled the written node back through the access device. Bit 0's gated precharge made it the first to
   show. Two long-channel stages were added in farms_ctrl between the end of the wordline and the
   precharge, and the read bench then passed at tt on both seeds.
-* **A read of 1 was lost at ss_cold with mismatch** (checkerboard, sample 1, word 6, bit 11). A rerun of
-  that sample with the column's nodes saved showed the write of the 1 completing, the cell holding it
-  up to the read, and BLB falling 0.2 V below BL when SAE rose, yet the output stayed at 0. The fault
-  is in the amplifier's set path to its output latch, which at ss_cold with this mismatch draw does not
-  flip the latch. Not fixed yet, and listed in signoff/pending.
-* **Power is 0.54 mW at tt**, over the 0.5 mW limit and far over the 0.29 mW budget. Reads let every
-  bitline fall almost to 0 V before the wordline ends (seen at tt: BL from 1.8 V to 0.01 V in about
-  500 ps), which costs about 1 pJ a read across 17 columns. Ending the wordline sooner after SAE is the
-  next step. Listed in signoff/pending.
+* **A read of 1 was lost at ss_cold with mismatch** (checkerboard, seed 1, word 6, bit 11). The saved
+  waveforms showed the latch holding 95 mV the right way when its tail turned on, and the next time
+  point, 157 ps later, already past the decision and on the wrong side, so Q stayed at 0. Of the 64 reads
+  of that bit in both seeds' runs, the 40 that went through the decision in 32 to 48 ps steps were all
+  right. The same amplifier driven by the recorded SAE and bitline edges with 5 ps steps reads right on 30
+  seeds. The fault was in the bench, not in the amplifier: ngspice judged the step by the quiet points
+  before it and crossed the whole regeneration in one step. The core benches now put breakpoints every
+  100 ps from 0.5 to 2.5 ns after the clock of every read (farms/stimulus.py), which brings the step into
+  the decision to about 15 ps and cost nothing measurable on a short core run at ss_cold (93 s against
+  92 s). The benches/sense_amp.sp row (sense_amp_set, 30 seeds at ss_cold) keeps the amplifier's own
+  margin in view.
+* **Power was 0.54 mW at tt** against 0.5 mW. A run with an ammeter on each block's supply (power
+  bench plan, tt, seed 1) gave the columns 0.183 mW, the control 0.154 mW, the sense amplifiers
+  0.120 mW, the data registers 0.056 mW and the decoder 0.016 mW. At tt a cell takes its bitline from
+  1.8 V to 0.05 V in about 0.4 ns, before the wordline can fall, so ending the read wordline earlier
+  saves nothing unless the split at ss_cold (0.2 V at SAE) is given up. The inverter-chain timing is set
+  by ss_cold, where the cell is about five times slower against the gates than at tt, and a read swing
+  near 200 mV at every corner needs replica-bitline timing. Two cheaper changes were taken instead:
+  the data registers are clocked only on writes, through a latch on WE (0.517 mW), and the amplifier's
+  input pair went from 4/0.5 to 2/0.3, since every read charges one latch node back from the supply
+  (0.476 mW, 0 wrong reads). The 0.35 mW aim is not reached.
+* **A smaller sense-amplifier pair first read every bit inverted** in the power bench at tt (120 wrong
+  reads). The cause was the bench's time step, as above, and not the pair: with the breakpoints the same
+  2/0.3 pair reads right there and on 30 seeds of the sense_amp bench at ss_cold, with the worst
+  resolution 0.65 ns against 0.76 ns for 4/0.5.
 * **Sense amplifier set and reset both rose** to about 0.7 V during resolution, because a slow long-L
   input pair and weak loads let both latch nodes sag together. The pair went to 4/0.5 with 1.5 um PMOS
   loads, and the set and reset pull-downs were skewed strong.

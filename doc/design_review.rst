@@ -4,7 +4,10 @@ Design review
 The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported only faults they could show. The first review's ten findings
 (R1 to R10) were fixed in the plan before any circuit was written. The second review's six cases (S1 to
-S6) arrived with the first cut and were checked against it. The table gives each failing case, its
+S6) arrived with the first cut and were checked against it. A third review of the chopped-sensor plan
+(C1 to C5) and four findings read from the first circuit's waveforms and charge runs (W1 to W4) came
+after the first cut; the plan took them in, and most of their fixes wait for the chopped sensor. The
+table gives each failing case, its
 severity, the fix or the reason for none, and the bench and figure, or make target, that covers it.
 Where a status names a figure, it is from the sign-off run that the README's table names, on the
 schematic.
@@ -125,3 +128,64 @@ schematic.
      - Both conveyors have the same units, main and trip. The trip units of the chain that serves the
        replica rail are dumped, so a swap must move the dump with the replica role.
      - No swap is built. The trip ratio is covered by ``sensor.trip_point_mv``.
+   * - C1
+     - The fs_hot charge curve is convex, so a trip fraction from the 100 mV secant puts the flip at 28 to
+       29 mV there; the best fixed fraction leaves about 1.35 sigma at tt and fs_hot.
+     - serious
+     - Flip read from a fit through each corner's measured points; rail charge split into contention,
+       node charging, bitline flow and leakage; the spread of s narrowed.
+     - ``make sensor_sweep`` and the charge split. Not built yet (sensor_sweep and sensor_plan_chopped
+       in signoff/pending).
+   * - C2
+     - Droop builds up over consecutive flips and reaches 164 to 193 mV below VDD at ff_hot.
+     - serious
+     - Set-point at VDD - 80 mV, refill time constant at most 10 ns, switch drop at most 10 mV.
+     - ``sensor.rail_droop_mv`` (row rail_droop) at every corner with both seeds: open, the first-cut
+       bias does not start at ss_cold. The conveyor bench does not print the refill time constant yet.
+   * - C3
+     - SWAP at the edge of word 8's first write lands in the write contention and sends refill to the
+       wrong integrator; a trip copy parked on a 0 V dump brings about 1 fC when it joins.
+     - serious
+     - Four-cycle idle gap with SWAP at the falling edge of its second cycle, steering from one net, dump
+       held near the monitored integrator (137-cycle self-test).
+     - Sensor bench across the exchange and the sequencer bench. Not built yet: the core has no SWAP pin
+       (sensor_plan_chopped in signoff/pending).
+   * - C4
+     - Sized to the ss_cold limit, the integrators end near 1.06 V at fs_hot, past the comparator's
+       range, and the comparator rows ran only at ss_cold and sf_cold.
+     - serious
+     - Integrators sized in the window between sf_cold and fs_hot; comparator checked at each corner's
+       own end voltage.
+     - ``comparator.decision_ns`` and ``comparator.flag_errors`` still run at ss_cold and sf_cold only;
+       fs_hot and the per-corner end voltage wait for the chopped sensor (sensor_plan_chopped).
+   * - C5
+     - About 450 CPU-minutes with at most seven whole-core runs in memory does not fit the old budget.
+     - moderate
+     - CI budgeted at 80 minutes on 8 cores, the self-test's runs in parallel, the 30-minute aim
+       recorded as not met.
+     - Wall and CPU time of every bench from the last sign-off run in doc/simulation_time.rst.
+   * - W1
+     - Rails parked above their level at INTEG rise, so 27 fC (monitored) and 13 fC (replica) came from
+       the decoupling capacitors and were never integrated.
+     - serious
+     - Every chain node in regulation at its loaded level when INTEG rises.
+     - The sensor bench prints ``rail_mon_v`` and ``rail_rep_v`` at INTEG rise; the window mean and the
+       decoupling charge are not printed yet (sensor_plan_chopped).
+   * - W2
+     - The self-test benches start with TEST high, so the FLAG preset, the integrator reset and the
+       replica's release are never simulated.
+     - serious
+     - Benches start in mission mode and raise TEST as the sequence does.
+     - Not built yet: the benches still start with TEST high (sensor_plan_chopped).
+   * - W3
+     - FIRE kicks both integrators by about 45 mV.
+     - moderate
+     - Kick kept out of the decision, or measured and held under a tenth of the offset budget.
+     - The comparator bench does not print the kick yet (sensor_plan_chopped).
+   * - W4
+     - Pull-up leakage at the hot corners, not contention, makes s twice as large there (110 nA a column
+       at fs_hot against 0.2 nA at tt).
+     - serious
+     - Leakage made a small part of the window charge, or the trip centred on measured curves.
+     - ``make charge`` prints s at every corner; the idle current and leakage share are not printed yet
+       (sensor_plan_chopped).

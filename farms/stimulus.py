@@ -7,6 +7,8 @@ EDGE = 100e-12          # rise and fall of every bench source
 SOURCE_OHMS = 200       # output impedance of the driving logic
 CLOCK_TO_OUT = 0.3e-9   # sequencer outputs follow its clock edge by this much
 FIRST_EDGE = 20e-9      # room for the operating point to settle
+SENSE_WINDOW = (0.5e-9, 2.5e-9)   # clock to the amplifiers' decision, ff_hot to ss_cold
+SENSE_STEP = 100e-12
 
 
 @dataclass
@@ -129,4 +131,22 @@ def sources(plan, vdd, ports, tail=20e-9):
     for port in ports:
         lines.append(f"VS_{port} S_{port} VSS PWL({waves[port]})")
         lines.append(f"RS_{port} S_{port} {port} {SOURCE_OHMS}")
+    lines += sense_steps(plan, stop)
     return "\n".join(lines), stop
+
+
+def sense_steps(plan, stop):
+    """A source on no circuit node whose corners are breakpoints every 100 ps while the sense amplifiers
+    decide. Without them ngspice crossed a whole latch decision in one 100 to 157 ps step and could land
+    on the wrong side; after each breakpoint it restarts with a step of a tenth of the spacing."""
+    points = [(0.0, 0.0)]
+    for index, cycle in enumerate(plan):
+        if not cycle.enable or cycle.write:
+            continue
+        moment, level = edge_time(index) + SENSE_WINDOW[0], 0.0
+        while moment <= edge_time(index) + SENSE_WINDOW[1] + 1e-15:
+            points.append((moment, level))
+            moment, level = moment + SENSE_STEP, 1.0 - level
+    if len(points) == 1:
+        return []
+    return [f"VSTEP STEP VSS PWL({_points(points, stop)})", "RSTEP STEP VSS 1e6"]

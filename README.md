@@ -84,6 +84,11 @@ stands in `signoff/pending`.
 | `make selftest` | the whole macro on transistors at typical: checkerboard and its inverse, then the self-test with fresh cells and with a 100 mV pull-up shift on the monitored column; prints the failures and both flags |
 | `make check` | the tests (pytest), then `signoff run` on every configuration in `signoff/`, then the open items |
 
+`signoff/farms.toml` holds every locked row of the macro and judges the schematic (kind models).
+`signoff/farms_column.toml` and `signoff/farms_sensor.toml` (kind analog) each hold the one locked row
+of the column or the sensor alone. Neither block is drawn yet, so both judge the schematic, and their
+rows stand in `signoff/pending` until the layouts and their extracted netlists exist.
+
 `make charge` measures the monitored column's write charge over the March window against pull-up shift
 at every corner (doc/sensor_charge.rst). CI runs `.ci/run`, which installs the packages and calls
 `make check`.
@@ -95,6 +100,6 @@ at every corner (doc/sensor_charge.rst). CI runs `.ci/run`, which installs the p
 | cells/ | one subcircuit a file, the reason for each size beside the device |
 | benches/ | plain ngspice decks and the sensor slice |
 | farms/ | bench runner, stimulus, pull-up shift insertion, butterfly margin, flip point |
-| signoff/ | configuration, the copy of the locked limits, open items |
+| signoff/ | the three configurations, the copies of the locked limits, open items |
 | doc/ | datasheet, design review, design notes, sensor charge, simulation time |
 | tests/ | pytest tests, inputs in tests/cases/ |
