@@ -134,3 +134,11 @@ Benches
 * **First read measured as slow.** Bits that already held the read value never cross, and the first read
   of a run had no earlier value to compare with. Access time is now taken only on bits that change, from
   the second read on.
+* **The butterfly margin accepted broken curves.** farms/butterfly.py printed a margin for a sweep that
+  stopped short of the switching region, printed 0 mV with success for a finely sampled curve that
+  climbs, because each step stayed under the per-step rise tolerance, and gave the open lobe as 0 when
+  the other lobe was closed. Each sweep must now cover the outputs of both curves, the rise is measured
+  from the lowest output so far, and a monostable pair reports its open lobe with a margin of 0. The hold,
+  read and aged read margins at tt and the read margin at sf_cold (hand runs, seed 1) are unchanged.
+* **make plots failed with an import traceback** where matplotlib is not installed. farms/plots.py now
+  names the missing package, and the README lists it.

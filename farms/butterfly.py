@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy
 
 ROOT_TWO = numpy.sqrt(2.0)
-RISE_TOLERANCE = 0.02  # share of the swing that an inverting curve may climb between points
-ZERO_BAND = 1e-4       # share of the swing below which the two curves count as touching
+RISE_TOLERANCE = 0.02   # share of the swing that an inverting curve may climb over any stretch
+ZERO_BAND = 1e-4        # share of the swing below which the two curves count as touching
+SPAN_TOLERANCE = 1e-3   # share of the swing by which an output may pass the end of a sweep
 
 
 class CurveError(ValueError):
@@ -41,9 +42,25 @@ def _checked(inputs, outputs, name):
     swing = numpy.ptp(outputs)
     if swing <= 0:
         raise CurveError(f"{name} has no swing")
-    if numpy.any(numpy.diff(outputs) > RISE_TOLERANCE * swing):
-        raise CurveError(f"{name} does not invert: its output climbs as its input rises")
+
+    # A climb is measured from the lowest output so far, because a fine sweep can climb far
+    # in steps that each stay under the tolerance.
+    climb = numpy.max(outputs - numpy.minimum.accumulate(outputs))
+    if climb > RISE_TOLERANCE * swing:
+        raise CurveError(f"{name} does not invert: its output climbs by {climb / swing:.0%} of its swing "
+                         f"as its input rises")
     return inputs, outputs
+
+
+def _check_spans(curves, names):
+    """Every sweep must reach past the outputs of both curves, or it can miss a stable point."""
+    lowest = min(outputs.min() for _, outputs in curves)
+    highest = max(outputs.max() for _, outputs in curves)
+    slack = SPAN_TOLERANCE * (highest - lowest)
+    for (inputs, _), name in zip(curves, names):
+        if inputs[0] > lowest + slack or inputs[-1] < highest - slack:
+            raise CurveError(f"{name} is swept from {inputs[0]:.4g} to {inputs[-1]:.4g} V, short of the "
+                             f"{lowest:.4g} to {highest:.4g} V that the outputs reach")
 
 
 def _rotated(q, qb):
@@ -53,30 +70,40 @@ def _rotated(q, qb):
     return u[order], v[order]
 
 
-def _lobes(distance, band):
-    """Largest separation in the lobe on each side of the metastable point.
+def _lobes(position, distance, band):
+    """Largest separation in the lobe where Q is low (positive) and where Q is high (negative).
 
-    Only the stretches on either side of a crossing from positive to negative are lobes.
-    Past a stable point the curves part again, and those tails must not count.
+    In a bistable cell the lobes are the stretches on either side of a crossing from positive
+    to negative, the metastable point. Past a stable point the curves part again, and those
+    tails must not count.
     """
     signs = numpy.where(distance > band, 1, numpy.where(distance < -band, -1, 0))
     kept = signs != 0
-    signs, values = signs[kept], numpy.abs(distance[kept])
+    signs, values, position = signs[kept], numpy.abs(distance[kept]), position[kept]
     if signs.size == 0:
         return 0.0, 0.0
     starts = numpy.flatnonzero(numpy.r_[True, signs[1:] != signs[:-1]])
     segment_signs = signs[starts]
     segment_peaks = numpy.maximum.reduceat(values, starts)
     crossings = numpy.flatnonzero((segment_signs[:-1] > 0) & (segment_signs[1:] < 0))
-    if crossings.size == 0:
-        return 0.0, 0.0
-    return float(segment_peaks[crossings].max()), float(segment_peaks[crossings + 1].max())
+    if crossings.size:
+        return float(segment_peaks[crossings].max()), float(segment_peaks[crossings + 1].max())
+
+    # MONOSTABLE
+    # One lobe stays open. With a tail, the stable point between the two stretches tells which
+    # state it is (Q below QB on the left of the diagonal), so which stretch is the lobe.
+    if segment_signs.size == 1:
+        peak = float(segment_peaks[0])
+        return (peak, 0.0) if segment_signs[0] > 0 else (0.0, peak)
+    stable = (position[starts[1] - 1] + position[starts[1]]) / 2
+    return (float(segment_peaks[1]), 0.0) if stable < 0 else (0.0, float(segment_peaks[0]))
 
 
 def margin(q_sweep, qb_response, qb_sweep, q_response):
     """Butterfly margin from curve 1 (QB against a forced Q) and curve 2 (Q against a forced QB)."""
     q1, qb1 = _checked(q_sweep, qb_response, "curve 1")
     qb2, q2 = _checked(qb_sweep, q_response, "curve 2")
+    _check_spans(((q1, qb1), (qb2, q2)), ("curve 1", "curve 2"))
     u1, v1 = _rotated(q1, qb1)
     u2, v2 = _rotated(q2, qb2)
 
@@ -90,7 +117,7 @@ def margin(q_sweep, qb_response, qb_sweep, q_response):
     distance = numpy.interp(grid, u1, v1) - numpy.interp(grid, u2, v2)
 
     band = ZERO_BAND * max(numpy.ptp(qb1), numpy.ptp(q2))
-    lobe_q0, lobe_q1 = (peak / ROOT_TWO for peak in _lobes(distance, band))
+    lobe_q0, lobe_q1 = (peak / ROOT_TWO for peak in _lobes(grid, distance, band))
     return Margin(float(min(lobe_q0, lobe_q1)), float(lobe_q0), float(lobe_q1))
 
 

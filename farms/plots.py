@@ -5,12 +5,16 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as pyplot
-
 from . import sim, stimulus
+
+# matplotlib is optional for everything but the plots, so main reports it missing in one line
+try:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+except ImportError:
+    pyplot = None
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
@@ -72,6 +76,9 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("out")
     options = parser.parse_args(argv)
+    if pyplot is None:
+        print("error: the plots need matplotlib (on Debian: apt-get install python3-matplotlib)", file=sys.stderr)
+        return 1
     try:
         {"charge": charge, "selftest": selftest}[options.plot](options.folder, options.out)
     except (OSError, ValueError, sim.SimulationError) as error:

@@ -79,6 +79,9 @@ with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, and pytest
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
 stands in `signoff/pending`.
 
+`make plots` also needs matplotlib, which Debian provides as `python3-matplotlib`
+(`apt-get install python3-matplotlib`).
+
 | Command | What it does |
 |---|---|
 | `make selftest` | the whole macro on transistors at typical: checkerboard and its inverse, then the self-test with fresh cells and with a 100 mV pull-up shift on the monitored column; prints the failures and both flags |
