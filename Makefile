@@ -3,8 +3,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 RUN ?= /tmp/farms-runs
-# a whole core with mismatch models takes about 2.9 GB, so six at once fit in 24 GB
-JOBS ?= 6
+# A whole core with mismatch models takes about 2.9 GB and the self-test runs three, so five jobs
+# keep at most seven whole cores in 24 GB.
+JOBS ?= 5
 
 .PHONY: check test signoff selftest charge plots
 

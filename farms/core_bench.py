@@ -253,17 +253,29 @@ def sensor():
 
 def selftest():
     """Whole core at typical: checkerboard and inverse, then the self-test fresh and with a 100 mV shift.
-    The three simulations run one after another, because a whole core with mismatch models takes about
-    2.9 GB and the sign-off run already fills the memory with other whole-core runs."""
+    The three simulations run at once, 2.9 GB each, which the sign-off run's job count leaves room for."""
     _, vdd, _ = sim.conditions()
     nodes = ["xcore.vddc_mon", "xcore.vddc_rep", *[f"xcore.{node}" for node in SENSOR_NODES]]
     plan = stimulus.checkerboard()
-    board_errors, _ = read_errors(run_core("selftest_checkerboard", "checkerboard", plan, vdd), plan, vdd, 16)
-    results = {}
-    for name, shift in (("fresh", None), ("shifted", 0.1)):
-        run = start_march(f"selftest_{'fresh' if shift is None else 'shift100'}",
-                          lambda folder, shift=shift: core_top(shift, folder), core_instance(), CORE_PORTS, nodes, 16, vdd, "xcore.")
-        results[name] = collect(*run, vdd, 16, SENSOR_NODES, "xcore.")
+    board = sim.run_folder("selftest_checkerboard")
+    saves = [f"v(q{bit})" for bit in range(16)]
+    started = [sim.start(board, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))]
+    runs = {}
+    try:
+        for name, shift in (("fresh", None), ("shifted", 0.1)):
+            runs[name] = start_march(f"selftest_{'fresh' if shift is None else 'shift100'}",
+                                     lambda folder, shift=shift: core_top(shift, folder), core_instance(), CORE_PORTS, nodes,
+                                     16, vdd, "xcore.")
+            started.append(runs[name][1])
+        sim.finish(board, started[0])
+        board_errors, _ = read_errors(vectors(board, saves), plan, vdd, 16)
+        results = {name: collect(*run, vdd, 16, SENSOR_NODES, "xcore.") for name, run in runs.items()}
+    finally:
+        # a failed run must not leave the others running
+        for process in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     wrong_flags = (results["fresh"]["flag"] != 0) + (results["shifted"]["flag"] != 1)
     return {"fails": board_errors + results["fresh"]["errors"] + results["shifted"]["errors"] + wrong_flags,
             "checkerboard_errors": board_errors, "march_errors": results["fresh"]["errors"] + results["shifted"]["errors"],
