@@ -32,7 +32,7 @@ CFLAG FLAG 0 10f
 
 .control
 set num_threads=1
-save v(fire) v(flag) v(xcmp.outp) v(xcmp.outn) v(half)
+save v(fire) v(flag) v(xcmp.outp) v(xcmp.outn) v(half) v(mon) v(rep)
 tran 20p 160n
 let split = abs(v(xcmp.outp)-v(xcmp.outn))
 let half = v(half)[0]
@@ -57,8 +57,41 @@ if (td1 gt 0) & (td2 gt 0) & (td3 gt 0) & (td4 gt 0)
   end
   let decision = worst*1e9
   echo "decision_ns = $&decision"
+
+  * KICK AT FIRE
+  * Each node's jump runs from just before FIRE to the decision. The mean over both signs of
+  * the input leaves the part of the kick that acts as an offset.
+  let fire1 = 25.05e-9
+  let fire2 = 65.05e-9
+  let fire3 = 105.05e-9
+  let fire4 = 145.05e-9
+  let at1 = fire1 + td1
+  let at2 = fire2 + td2
+  let at3 = fire3 + td3
+  let at4 = fire4 + td4
+  meas tran mb1 find v(mon) at=24.9n
+  meas tran rb1 find v(rep) at=24.9n
+  meas tran mb2 find v(mon) at=64.9n
+  meas tran rb2 find v(rep) at=64.9n
+  meas tran mb3 find v(mon) at=104.9n
+  meas tran rb3 find v(rep) at=104.9n
+  meas tran mb4 find v(mon) at=144.9n
+  meas tran rb4 find v(rep) at=144.9n
+  meas tran ma1 find v(mon) at=$&at1
+  meas tran ra1 find v(rep) at=$&at1
+  meas tran ma2 find v(mon) at=$&at2
+  meas tran ra2 find v(rep) at=$&at2
+  meas tran ma3 find v(mon) at=$&at3
+  meas tran ra3 find v(rep) at=$&at3
+  meas tran ma4 find v(mon) at=$&at4
+  meas tran ra4 find v(rep) at=$&at4
+  let kick = abs((ma1-mb1) - (ra1-rb1) + (ma2-mb2) - (ra2-rb2) + (ma3-mb3) - (ra3-rb3) + (ma4-mb4) - (ra4-rb4))*250
+  let kick_cm = ((ma1-mb1) + (ra1-rb1) + (ma2-mb2) + (ra2-rb2) + (ma3-mb3) + (ra3-rb3) + (ma4-mb4) + (ra4-rb4))*125
+  echo "kick_mv = $&kick"
+  echo "kick_cm_mv = $&kick_cm"
 else
   echo "decision time not measured"
+  echo "kick not measured"
 end
 let wrong = (f1 lt half) + (f2 gt half) + (f3 lt half) + (f4 gt half)
 echo "flag_errors = $&wrong"

@@ -110,6 +110,8 @@ read_snm_aged.snm_mv       with both bitlines at VDD for read; aged with 100 mV 
 power.power_mw             Whole core in mission mode at 100 MHz, alternating writes and reads over eight words;
                            VDD charge from edge 2 to the end, times VDD, over the time.
 comparator.decision_ns     Comparator alone with inputs at the sized common mode and 30 mV apart, both signs.
+comparator.kick_mv         Same bench: the monitored integrator's jump less the replica's, from just before FIRE
+                           to the decision, averaged over both signs so that only the mismatch part remains.
 mission.*                  Sensor with TEST low: replica rail and sensor supply current from a transient.
 sense_amp.wrong_reads      One sense amplifier replaying the core's SAE edge and bitline fall at ss_cold, six
                            reads that each turn the output over, three at the core's split and three at half.

@@ -107,8 +107,15 @@ Sensor
   cascode gate is pulled to VDD in mission mode and the bypass and its twin went to L = 0.5 um, which
   gives 223 nA. The rest is the replica pass device leaking into the clamped rail, which the leakage
   twins require.
-* **Comparator undecided at sf_cold.** At FIRE the input-pair drains are kicked to about -0.45 V and the
-  outputs then rise slowly together. The cause is not established yet.
+* **Comparator undecided at sf_cold.** The input pair's channel forms when the tail switch closes, and
+  part of its charge was drawn from DP and DN, which were released on the same edge. They fell to about
+  -0.5 V (-0.69 V at tt), and the latch lost more than a nanosecond before the 4/1 pair, short of
+  overdrive at a 0.4 V input, could charge them. DP and DN now stay clamped for four inverter delays
+  after the tail turns on, and each side of the pair is eight units of 4/0.5, so the decision takes
+  2.2 ns at ss_cold and 2.7 ns at sf_cold with no wrong flag at any corner. The differential kick on the
+  integrators is still up to 0.42 mV under mismatch against a 0.15 mV aim, and the offset is near
+  3 mV sigma (step search over 20 seeds at tt) against the 1.5 mV budget. Neither a 32 um2 pair nor
+  larger latch devices moved it much, so its cause is not found yet.
 * **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
   compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
   ``lt`` and compute settling from vectors.

@@ -68,7 +68,7 @@ schematic.
      - serious
      - Integrator end voltage kept inside the comparator's range, FLAG preset to 1 while TEST is low.
      - ``comparator.decision_ns`` and ``comparator.flag_errors`` (project rows comparator_decision and
-       comparator_flag) at ss_cold and sf_cold.
+       comparator_flag) at all five corners with two seeds.
    * - R8
      - A trip anywhere from 25 to 80 mV with 8.5 mV of summed errors flags a 20 mV shift on 28 % of
        parts, and the bypass and clamp leak into one rail each.
@@ -156,8 +156,9 @@ schematic.
      - serious
      - Integrators sized in the window between sf_cold and fs_hot; comparator checked at each corner's
        own end voltage.
-     - ``comparator.decision_ns`` and ``comparator.flag_errors`` still run at ss_cold and sf_cold only;
-       fs_hot and the per-corner end voltage wait for the chopped sensor (sensor_plan_chopped).
+     - ``comparator.decision_ns`` and ``comparator.flag_errors`` at all five corners with two seeds, fs_hot
+       included, at the 0.4 V common mode; each corner's own end voltage waits for the sized integrators
+       (sensor_plan_chopped).
    * - C5
      - About 450 CPU-minutes with at most seven whole-core runs in memory does not fit the old budget.
      - moderate
@@ -181,7 +182,8 @@ schematic.
      - FIRE kicks both integrators by about 45 mV.
      - moderate
      - Kick kept out of the decision, or measured and held under a tenth of the offset budget.
-     - The comparator bench does not print the kick yet (sensor_plan_chopped).
+     - ``comparator.kick_mv`` (project row comparator_kick, at most 0.15 mV) at all five corners with two
+       seeds: open, up to 0.42 mV.
    * - W4
      - Pull-up leakage at the hot corners, not contention, makes s twice as large there (110 nA a column
        at fs_hot against 0.2 nA at tt).
