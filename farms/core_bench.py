@@ -117,11 +117,17 @@ def vectors(folder, saves, instance=""):
             for word, values in sim.read_table(folder / "waves.txt", saves).items()}
 
 
-def run_core(name, title, plan, vdd, extra=()):
-    """One whole-core run of the plan; the table of the outputs (q0 to q15) and of the extra vectors."""
+def start_core(name, title, plan, vdd, extra=()):
+    """Start one whole-core run of the plan that saves the outputs (q0 to q15) and the extra vectors."""
     folder = sim.run_folder(name)
     saves = [*extra, *[f"v(q{bit})" for bit in range(16)]]
-    sim.simulate(folder, title, deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))
+    return folder, sim.start(folder, title, deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves)), saves
+
+
+def run_core(name, title, plan, vdd, extra=()):
+    """One whole-core run of the plan; the table of the outputs (q0 to q15) and of the extra vectors."""
+    folder, process, saves = start_core(name, title, plan, vdd, extra)
+    sim.finish(folder, process)
     return vectors(folder, saves)
 
 
@@ -257,9 +263,8 @@ def selftest():
     _, vdd, _ = sim.conditions()
     nodes = ["xcore.vddc_mon", "xcore.vddc_rep", *[f"xcore.{node}" for node in SENSOR_NODES]]
     plan = stimulus.checkerboard()
-    board = sim.run_folder("selftest_checkerboard")
-    saves = [f"v(q{bit})" for bit in range(16)]
-    started = [sim.start(board, "checkerboard", deck(core_top(), plan, vdd, core_instance(), CORE_PORTS, saves))]
+    board, process, saves = start_core("selftest_checkerboard", "checkerboard", plan, vdd)
+    started = [process]
     runs = {}
     try:
         for name, shift in (("fresh", None), ("shifted", 0.1)):
