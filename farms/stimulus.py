@@ -143,10 +143,8 @@ def sense_steps(plan, stop):
     for index, cycle in enumerate(plan):
         if not cycle.enable or cycle.write:
             continue
-        moment, level = edge_time(index) + SENSE_WINDOW[0], 0.0
-        while moment <= edge_time(index) + SENSE_WINDOW[1] + 1e-15:
-            points.append((moment, level))
-            moment, level = moment + SENSE_STEP, 1.0 - level
+        count = round((SENSE_WINDOW[1] - SENSE_WINDOW[0]) / SENSE_STEP) + 1
+        points += [(edge_time(index) + SENSE_WINDOW[0] + step * SENSE_STEP, float(step % 2)) for step in range(count)]
     if len(points) == 1:
         return []
     return [f"VSTEP STEP VSS PWL({_points(points, stop)})", "RSTEP STEP VSS 1e6"]
