@@ -7,7 +7,7 @@ RUN ?= /tmp/farms-runs
 # keep at most seven whole cores in 24 GB.
 JOBS ?= 5
 
-.PHONY: check test signoff selftest charge plots
+.PHONY: check test signoff selftest charge charge_split plots
 
 # main job: whole-macro self-test at typical
 selftest:
@@ -32,6 +32,17 @@ charge:
 	  FARMS_CORNER=$$corner FARMS_RUN=$(RUN)/charge/$$corner $(PYTHON) -m farms.core_bench charge | tee $(RUN)/charge/$$corner.txt; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
+
+# split of the monitored rail's window charge at every corner, then the flips from its curves
+charge_split:
+	@mkdir -p $(RUN)/charge_split
+	@for corner in $(CORNERS); do \
+	  echo "corner = $$corner"; \
+	  FARMS_CORNER=$$corner FARMS_RUN=$(RUN)/charge_split/$$corner $(PYTHON) -m farms.charge_split | tee $(RUN)/charge_split/$$corner.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
+	$(PYTHON) -m farms.charge_split --flips $(RUN)/charge_split
+	$(PYTHON) -m farms.charge_split --flips $(RUN)/charge_split --balance ss_cold,fs_hot
 
 # datasheet plots from the runs of make charge and make selftest
 plots:

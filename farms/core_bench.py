@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from . import sim, stimulus
+from . import flip, sim, stimulus
 
 CORE_PORTS = ["CLK", "CEN", "WE", "A0", "A1", "A2", "A3", *[f"D{bit}" for bit in range(16)], "TEST", "INTEG", "FIRE"]
 SLICE_PORTS = ["CLK", "CEN", "WE", "A0", "A1", "A2", "A3", "D0", "TEST", "INTEG", "FIRE"]
@@ -225,10 +225,8 @@ def collect(folder, process, plan, saves, vdd, bits, nodes, instance=""):
 
 def trip_point(small, large, shifts=(20.0, 100.0)):
     """Shift in mV at which the comparator input crosses zero, on the straight line through the two
-    runs. Extrapolates when the trip lies outside them."""
-    if small == large:
-        raise ValueError("both shifts gave the same comparator input, so there is no trip point")
-    return shifts[0] + (shifts[1] - shifts[0]) * small / (small - large)
+    runs, by farms.flip. Extrapolates when the trip lies outside them."""
+    return flip.flip_point(shifts, (small, large), extrapolate=True)
 
 
 def sensor():

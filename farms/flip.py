@@ -9,11 +9,12 @@ class FlipError(ValueError):
     pass
 
 
-def flip_point(shifts, values, level=0.0):
+def flip_point(shifts, values, level=0.0, extrapolate=False):
     """Shift at which monotonic data crosses level, by linear interpolation.
 
     A flag (0 or 1) takes level 0.5, which lands halfway between the last clear and the
-    first set shift.
+    first set shift. With extrapolate, data that stays on one side of level is carried on
+    along the straight line through its two nearest points.
     """
     try:
         shifts = numpy.asarray(shifts, dtype=float)
@@ -37,7 +38,12 @@ def flip_point(shifts, values, level=0.0):
 
     offset = values - level
     if not (numpy.any(offset < 0) and numpy.any(offset > 0)):
-        raise FlipError(f"the data never crosses {level:g}")
+        if not extrapolate:
+            raise FlipError(f"the data never crosses {level:g}")
+        if numpy.all(steps == 0) or numpy.all(offset == 0):
+            raise FlipError("the data is flat, so it has no flip point")
+        k = 0 if abs(offset[0]) < abs(offset[-1]) else shifts.size - 2
+        return float(shifts[k] + (shifts[k + 1] - shifts[k]) * -offset[k] / (offset[k + 1] - offset[k]))
     exact = numpy.flatnonzero(offset == 0)
     if exact.size:
         return float(shifts[exact].mean())

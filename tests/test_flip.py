@@ -66,3 +66,21 @@ def test_bad_data_fails(shifts, values):
 @pytest.mark.parametrize("name", ["missing.txt", "garbled.txt", "no_crossing.txt"])
 def test_bad_file_fails(name):
     assert main([str(CASES / name)]) != 0
+
+
+# EXTRAPOLATION
+
+def test_extrapolates_past_either_end():
+    assert flip_point([20, 100], [-10, -50], extrapolate=True) == pytest.approx(0.0)
+    assert flip_point([20, 100], [50, 10], extrapolate=True) == pytest.approx(120.0)
+    assert flip_point([0, 50, 100], [30, 20, 15], extrapolate=True) == pytest.approx(250.0)
+    assert flip_point([0, 50, 100], [-4, -20, -30], extrapolate=True) == pytest.approx(-12.5)
+
+
+def test_extrapolation_keeps_interpolation_inside():
+    assert flip_point([20, 100], [30, -50], extrapolate=True) == pytest.approx(50.0)
+
+
+def test_flat_data_has_no_extrapolated_point():
+    with pytest.raises(FlipError):
+        flip_point([20, 100], [5, 5], extrapolate=True)

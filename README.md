@@ -98,7 +98,9 @@ of the column or the sensor alone. Neither block is drawn yet, so both judge the
 rows stand in `signoff/pending` until the layouts and their extracted netlists exist.
 
 `make charge` measures the monitored column's write charge over the March window against pull-up shift
-at every corner (doc/sensor_charge.rst). CI runs `.ci/run`, which installs the packages and calls
+at every corner (doc/sensor_charge.rst). `make charge_split` splits that charge into contention, node
+charging, charge given back and leakage, with the solver step capped, and reads the flip point of each
+corner from the curves (doc/sensor_leakage.rst). Neither runs in CI. CI runs `.ci/run`, which installs the packages and calls
 `make check`.
 
 ## Layout of the project
