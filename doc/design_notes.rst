@@ -147,5 +147,12 @@ Benches
   the other lobe was closed. Each sweep must now cover the outputs of both curves, the rise is measured
   from the lowest output so far, and a monostable pair reports its open lobe with a margin of 0. The hold,
   read and aged read margins at tt and the read margin at sf_cold (hand runs, seed 1) are unchanged.
+* **The window charge depended on the solver's step.** A cell's contention current is not a stored
+  charge, so ngspice's error control let a flip at sf_cold pass in steps of 0.17 to 0.4 ns, and the
+  window charge of ``make charge`` came out up to 20 % low (89.8 against 112.3 fC at sf_cold); the
+  replica's charge also moved with the monitored column's shift for that reason alone. ``make
+  charge_split`` caps the step at 50 ps, which agrees with 20 ps within 0.02 % (doc/sensor_leakage.rst).
+  The sensor and self-test benches still run uncapped, and doc/sensor_charge.rst is from the uncapped
+  bench.
 * **make plots failed with an import traceback** where matplotlib is not installed. farms/plots.py now
   names the missing package, and the README lists it.

@@ -134,8 +134,8 @@ schematic.
      - serious
      - Flip read from a fit through each corner's measured points; rail charge split into contention,
        node charging, bitline flow and leakage; the spread of s narrowed.
-     - ``make sensor_sweep`` and the charge split. Not built yet (sensor_sweep and sensor_plan_chopped
-       in signoff/pending).
+     - The charge split is ``make charge_split`` (doc/sensor_leakage.rst, by hand). ``make sensor_sweep``
+       is not built yet (sensor_sweep and sensor_plan_chopped in signoff/pending).
    * - C2
      - Droop builds up over consecutive flips and reaches 164 to 193 mV below VDD at ff_hot.
      - serious
@@ -189,5 +189,6 @@ schematic.
        at fs_hot against 0.2 nA at tt).
      - serious
      - Leakage made a small part of the window charge, or the trip centred on measured curves.
-     - ``make charge`` prints s at every corner; the idle current and leakage share are not printed yet
-       (sensor_plan_chopped).
+     - ``make charge_split`` prints the split, the idle current and the leakage share at every corner, and
+       the flips before and after a pull-up of L = 0.25 um (doc/sensor_leakage.rst, run by hand, not in
+       CI). The longer pull-up is not in the product cell yet.
