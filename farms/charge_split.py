@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -257,9 +256,7 @@ def main(argv=None):
             return 1
         print(f"{name} = {value:.6g}")
     if not options.flips:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"wall_s = {time.monotonic() - began:.1f}")
-        print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+        sim.print_cost(began)
     return 0
 
 

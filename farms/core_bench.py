@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import resource
 import subprocess
 import sys
 import time
@@ -334,10 +333,7 @@ def main(argv=None):
             print(f"error: {name} could not be measured", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    # simulation cost, for the time budget
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"wall_s = {time.monotonic() - start:.1f}")
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    sim.print_cost(start)
     return 0
 
 

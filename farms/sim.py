@@ -1,8 +1,10 @@
 """Deck assembly and ngspice runs for the command benches and the make targets."""
 
 import os
+import resource
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -136,3 +138,10 @@ def crossing(table, name, level, start, stop, rising=None):
             continue
         return float(moments[k] + (moments[k + 1] - moments[k]) * (-a) / (b - a))
     return None
+
+
+def print_cost(began):
+    """Wall and CPU time of the simulations started since began, for the time budget."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"wall_s = {time.monotonic() - began:.1f}")
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
