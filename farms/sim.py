@@ -1,8 +1,8 @@
 """Deck assembly and ngspice runs for the command benches and the make targets."""
 
 import os
-import resource
 import re
+import resource
 import subprocess
 import time
 import tomllib
