@@ -43,6 +43,8 @@ def flip_point(shifts, values, level=0.0, extrapolate=False):
         if numpy.all(steps == 0) or numpy.all(offset == 0):
             raise FlipError("the data is flat, so it has no flip point")
         k = 0 if abs(offset[0]) < abs(offset[-1]) else shifts.size - 2
+        if offset[k + 1] == offset[k]:
+            raise FlipError("the two points nearest the level are equal, so the line through them never crosses it")
         return float(shifts[k] + (shifts[k + 1] - shifts[k]) * -offset[k] / (offset[k + 1] - offset[k]))
     exact = numpy.flatnonzero(offset == 0)
     if exact.size:

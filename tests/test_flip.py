@@ -84,3 +84,8 @@ def test_extrapolation_keeps_interpolation_inside():
 def test_flat_data_has_no_extrapolated_point():
     with pytest.raises(FlipError):
         flip_point([20, 100], [5, 5], extrapolate=True)
+
+
+def test_flat_end_pair_has_no_extrapolated_point():
+    with pytest.raises(FlipError):
+        flip_point([0, 50, 100], [5, 3, 3], extrapolate=True)
