@@ -23,7 +23,7 @@ XCR NSRC TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 as=0.1218 ad=0.1218 p
 * START-UP LEG
 XSU1 KICK TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 ; weak pull-up, test mode only
 XSU2 KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XSU3 PBIAS KICK NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XSU3 PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XSU4 KICK TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
 * MISSION-MODE OFF

@@ -87,10 +87,12 @@ Sensor
 * **Rails park about 25 mV above the set-point** after start-up, because the pass device closes slowly
   near zero current and nothing pulls the rail down. The initialising writes (0, then 1, on every word)
   pull the rails below the set-point before INTEG rises.
-* **Bias locked near zero current at ss_cold and sf_cold.** The start-up device ties PBIAS to NBIAS, and
-  with cold slow NMOS its kick stays on, drains the NBIAS diode and holds the core at 0.15 uA (1.94 uA at
-  tt). Feeding it from VDD started both rails there but took over 450 ns and slowed tt to 180 ns, so it
-  was not kept. Still open.
+* **Bias locked near zero current at ss_cold and sf_cold.** The start-up device tied PBIAS to NBIAS, and
+  with cold slow NMOS its kick stayed on, drained the NBIAS diode and held the core at 0.15 uA (1.94 uA
+  at tt). The PMOS and NMOS diodes then sat in series across 1.62 V with no way out. Feeding it from VDD
+  started both rails there but took over 450 ns and slowed tt to 180 ns. The device now pulls PBIAS to
+  VSS, which starts the core at all five corners (rails up in 80 ns at tt, 300 to 440 ns elsewhere,
+  where they still park high).
 * **Pass gate cannot swing low at ss_cold.** With the set-point near the rail, the input pair's tail
   sits near 0.85 V, and a PMOS diode or gate driven from it needs about 0.5 V. A folded-cascode
   amplifier let the pass gate swing, but at tt the rail then overshot to 1.78 V against a 1.716 V
@@ -112,10 +114,20 @@ Sensor
   -0.5 V (-0.69 V at tt), and the latch lost more than a nanosecond before the 4/1 pair, short of
   overdrive at a 0.4 V input, could charge them. DP and DN now stay clamped for four inverter delays
   after the tail turns on, and each side of the pair is eight units of 4/0.5, so the decision takes
-  2.2 ns at ss_cold and 2.7 ns at sf_cold with no wrong flag at any corner. The differential kick on the
-  integrators is still up to 0.42 mV under mismatch against a 0.15 mV aim, and the offset is near
-  3 mV sigma (step search over 20 seeds at tt) against the 1.5 mV budget. Neither a 32 um2 pair nor
-  larger latch devices moved it much, so its cause is not found yet.
+  2.2 ns at ss_cold and 2.7 ns at sf_cold with no wrong flag at any corner.
+* **Comparator kick and offset over budget.** The latch's input pair sat directly on the integrators, so
+  FIRE lifted both by 23 to 78 mV in common mode, and mismatch turned that into up to 0.42 mV of
+  difference against 0.15 mV. The offset was near 3 mV sigma against 1.5 mV, and neither a 32 um2 pair
+  nor larger latch devices moved it, because the latch pair's own mismatch at its short decision time
+  set it. A continuous PMOS preamplifier (16 units of 8/0.35 a side, cascodes to triode loads) now sits
+  ahead of the latch, so the integrators see a gate whose channel is already formed when FIRE rises and
+  the latch's kick stops at the cascodes. The offset is 1.36 mV sigma over 30 seeds at tt and the kick
+  at most 0.024 mV. The preamplifier adds about 0.14 pF to each integrator and lifts both by 45 to
+  54 mV when TEST rises, which the integrator reset at INTEG removes.
+* **A conveyor attempt used devices outside the kit set.** Low-threshold mirrors, native followers on the
+  pass gate and a low-threshold set-point reference reached 52 to 79 degrees under write current, but the
+  design is held to nfet_01v8, pfet_01v8 and cap_mim_m3_1, so that attempt was not taken. It also kept
+  24 degrees at idle at ff_hot and lost its operating point at fs_hot under mismatch.
 * **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
   compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
   ``lt`` and compute settling from vectors.

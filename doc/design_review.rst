@@ -156,8 +156,10 @@ schematic.
      - serious
      - Integrators sized in the window between sf_cold and fs_hot; comparator checked at each corner's
        own end voltage.
-     - ``comparator.decision_ns`` and ``comparator.flag_errors`` at all five corners with two seeds, fs_hot
-       included, at the 0.4 V common mode; each corner's own end voltage waits for the sized integrators
+     - ``comparator.decision_ns``, ``comparator.flag_errors`` and ``comparator.kick_mv`` at all five
+       corners with two seeds, fs_hot included, each at three common modes: the ends of the corner's
+       window and its integrator end voltage. ``comparator_offset.offset_mv`` (30 seeds at tt). The end
+       voltages are estimates for the present 0.5 pF integrators; the integrators are not resized yet
        (sensor_plan_chopped).
    * - C5
      - About 450 CPU-minutes with at most seven whole-core runs in memory does not fit the old budget.
@@ -183,7 +185,8 @@ schematic.
      - moderate
      - Kick kept out of the decision, or measured and held under a tenth of the offset budget.
      - ``comparator.kick_mv`` (project row comparator_kick, at most 0.15 mV) at all five corners with two
-       seeds: open, up to 0.42 mV.
+       seeds and three common modes a corner. The preamplifier ahead of the latch brought the hand runs
+       (``signoff sim``, schematic) to at most 0.024 mV.
    * - W4
      - Pull-up leakage at the hot corners, not contention, makes s twice as large there (110 nA a column
        at fs_hot against 0.2 nA at tt).
