@@ -73,7 +73,7 @@ XPLN_1 AN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 as=0.174 ad=0.174 ps=1.7
 
 * STRONGARM LATCH
 * PMOS input on the preamplifier outputs. Every internal node resets to VSS while FIRE is low.
-XTAIL TAIL FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XTAIL TAIL FIREB VDD VDD sky130_fd_pr__pfet_01v8 w=6.6 l=0.25 as=1.914 ad=1.914 ps=13.78 pd=13.78 nf=1
 XINP_1 DP AP TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 XINP_2 DP AP TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 XINP_3 DP AP TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
@@ -106,8 +106,8 @@ XSQP3 Q TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 XSQN1 Q SETB SQ1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XSQN2 SQ1 QB SQ2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XSQN3 SQ2 TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XSBP1 QB RESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XSBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XSBP1 QB RESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XSBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XSBN1 QB RESETB SB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XSBN2 SB1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 

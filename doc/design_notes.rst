@@ -107,8 +107,13 @@ Sensor
   Still open.
 * **Mission current of 1.6 uA at ff_hot** from the copy legs and the short-channel bypass twin. The copy
   cascode gate is pulled to VDD in mission mode and the bypass and its twin went to L = 0.5 um, which
-  gives 223 nA. The rest is the replica pass device leaking into the clamped rail, which the leakage
-  twins require.
+  gave 223 nA. We had put the rest down to the replica pass device leaking into the clamped rail, but an
+  operating point of the mission bench at ff_hot, device by device, showed otherwise: the two inverters
+  that drive BOOST and BLEED (75 nA each, an off minimum-length PMOS with the full supply across it),
+  the latch tail of the comparator (66 nA through the reset devices) and the PMOS of its flag latch
+  (16 nA). The inverters and the flag latch's PMOS went to L = 0.5 um and the tail from 4/0.15 to
+  6.6/0.25, which keeps its strength. The sensor now draws 4.1 nA at ff_hot and 0.46 nA at tt, and the
+  comparator decides in 1.46 ns at ss_cold with the offset unchanged (1.36 mV sigma over 30 seeds).
 * **Comparator undecided at sf_cold.** The input pair's channel forms when the tail switch closes, and
   part of its charge was drawn from DP and DN, which were released on the same edge. They fell to about
   -0.5 V (-0.69 V at tt), and the latch lost more than a nanosecond before the 4/1 pair, short of
