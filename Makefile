@@ -7,21 +7,31 @@ RUN ?= /tmp/farms-runs
 # keep at most seven whole cores in 24 GB.
 JOBS ?= 5
 
-.PHONY: check test signoff selftest charge charge_split plots
+.PHONY: check test signoff selftest charge charge_split plots layout extract sensor_seeds sensor_sweep
 
 # main job: whole-macro self-test at typical
 selftest:
 	FARMS_RUN=$(RUN)/selftest $(PYTHON) -m farms.core_bench selftest
+
+# column layout, built from its Magic script into build/layout
+layout:
+	@rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/farms_column.tcl < /dev/null > /dev/null
+	@test -s build/layout/farms_column.gds
+
+# the extracted column, which the shift tests read
+extract: layout
+	signoff extract signoff/farms_column.toml farms_column
 
 # the project's tests, then sign-off on every configuration
 check: test signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
-test:
+test: extract
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 # column write charge against pull-up shift at every corner
@@ -48,3 +58,19 @@ charge_split:
 plots:
 	$(PYTHON) -m farms.plots charge $(RUN)/charge doc/sensor_charge.png
 	$(PYTHON) -m farms.plots selftest $(RUN)/selftest doc/selftest.png
+
+# SENSOR RECORDS
+# Each run is a process of its own with one ngspice thread, and JOBS of them run at once.
+SEEDS ?= 40
+SHIFTS ?= 0,25,50,75,100,125,150
+
+# sensor slice and held-rail cell floor over mismatch seeds at tt, 20 and 100 mV
+sensor_seeds: JOBS = 6
+sensor_seeds:
+	$(PYTHON) -m farms.records seeds --seeds $(SEEDS) --jobs $(JOBS) --run $(RUN)/sensor_seeds --out doc/sensor_seeds.rst
+
+# flip point against shift at every corner with both sign-off seeds, margins in sigma from sensor_seeds
+sensor_sweep: JOBS = 6
+sensor_sweep:
+	$(PYTHON) -m farms.records sweep --corners $(CORNERS) --shifts $(SHIFTS) --jobs $(JOBS) --run $(RUN)/sensor_sweep \
+	  --sigma $(RUN)/sensor_seeds/summary.txt --out doc/sensor_sweep.rst --plot doc/sensor_sweep.png

@@ -15,6 +15,13 @@ XGATEREP TEST PCHB WEN SAE PCHBR WENR SAER CLAMPR VDD VSS farms_column_gate
 XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BLB0 PCHBM WENM DR0 CLAMPM VDDC_MON VDD VSS farms_column
 XCOLREP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BLREP BLBREP PCHBR WENR DR0 CLAMPR VDDC_REP VDD VSS farms_column
 XSA0 BL0 BLB0 SAEM Q0 VDD VSS farms_sense_amp
+* wire estimates of the two columns, which their schematic no longer carries
+CWBL0 BL0 VSS 8f
+CWBLB0 BLB0 VSS 8f
+CWBLREP BLREP VSS 8f
+CWBLBREP BLBREP VSS 8f
+CWRAILMON VDDC_MON VSS 5f
+CWRAILREP VDDC_REP VSS 5f
 XSAREP BLREP BLBREP SAER QREP VDD VSS farms_sense_amp
 
 * OTHER COLUMNS ON THE WORDLINES

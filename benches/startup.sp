@@ -12,6 +12,7 @@ FARMS sensor start-up
 * decoupling sits in farms_sensor.
 .subckt rail_load RAIL VDD VSS
 XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 BL BLB 0 0 0 0 RAIL VDD VSS farms_column
+CWRAIL RAIL VSS 5f ; rail wire estimate
 .ends rail_load
 
 * TEST RISE

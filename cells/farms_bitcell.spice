@@ -11,8 +11,4 @@ XPUB QB Q VDDC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42
 * access
 XPGQ BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 nf=1
 XPGB BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 nf=1
-
-* node wiring estimate
-CWQ Q VSS 0.15f
-CWB QB VSS 0.15f
 .ends farms_bitcell

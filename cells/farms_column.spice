@@ -45,11 +45,4 @@ XXCR BLB BL NXC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4
 * BITLINE CLAMPS
 XCLL BL CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 nf=1
 XCLR BLB CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 nf=1
-
-* WIRE ESTIMATES
-* bitline: 16 cells at 2.6 um pitch on metal 1, about 0.2 fF/um with coupling
-CWBL BL VSS 8f
-CWBLB BLB VSS 8f
-* rail: metal 1 strap over the cells
-CWRAIL VDDC VSS 5f
 .ends farms_column

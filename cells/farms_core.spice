@@ -45,6 +45,47 @@ XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL1
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL15 BLB15 PCHB WEN DR15 VSS VDD VDD VSS farms_column
 XCOLREP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BLREP BLBREP PCHBR WENR DR0 CLAMPR VDDC_REP VDD VSS farms_column
 
+* COLUMN WIRE ESTIMATES
+* The column's schematic carries no wire load, since its layout is extracted. Until the benches take
+* the extracted column, its bitlines (16 cells on metal, about 0.2 fF/um with coupling) and the
+* measured rails are loaded here.
+CWBL0 BL0 VSS 8f
+CWBLB0 BLB0 VSS 8f
+CWBL1 BL1 VSS 8f
+CWBLB1 BLB1 VSS 8f
+CWBL2 BL2 VSS 8f
+CWBLB2 BLB2 VSS 8f
+CWBL3 BL3 VSS 8f
+CWBLB3 BLB3 VSS 8f
+CWBL4 BL4 VSS 8f
+CWBLB4 BLB4 VSS 8f
+CWBL5 BL5 VSS 8f
+CWBLB5 BLB5 VSS 8f
+CWBL6 BL6 VSS 8f
+CWBLB6 BLB6 VSS 8f
+CWBL7 BL7 VSS 8f
+CWBLB7 BLB7 VSS 8f
+CWBL8 BL8 VSS 8f
+CWBLB8 BLB8 VSS 8f
+CWBL9 BL9 VSS 8f
+CWBLB9 BLB9 VSS 8f
+CWBL10 BL10 VSS 8f
+CWBLB10 BLB10 VSS 8f
+CWBL11 BL11 VSS 8f
+CWBLB11 BLB11 VSS 8f
+CWBL12 BL12 VSS 8f
+CWBLB12 BLB12 VSS 8f
+CWBL13 BL13 VSS 8f
+CWBLB13 BLB13 VSS 8f
+CWBL14 BL14 VSS 8f
+CWBLB14 BLB14 VSS 8f
+CWBL15 BL15 VSS 8f
+CWBLB15 BLB15 VSS 8f
+CWBLREP BLREP VSS 8f
+CWBLBREP BLBREP VSS 8f
+CWRAILMON VDDC_MON VSS 5f
+CWRAILREP VDDC_REP VSS 5f
+
 * SENSE AMPLIFIERS
 XSA0 BL0 BLB0 SAEM Q0 VDD VSS farms_sense_amp
 XSA1 BL1 BLB1 SAE Q1 VDD VSS farms_sense_amp

@@ -147,7 +147,7 @@ def capped(body, step):
 
 def start(shift, plan, vdd, step):
     folder = sim.run_folder(f"charge_split_{round(shift * 1e3)}")
-    top = core_bench.slice_top(shift, folder, sensor=False) if shift else core_bench.slice_top(sensor=False)
+    top = core_bench.slice_top(shift, folder, sensor=False)
     saves = ["i(vmon)", "i(vrep)", *[f"v({PREFIX}wl{row})" for row in range(16)]]
     rails = (vdd - SETPOINT, vdd - SETPOINT)
     body = core_bench.deck(top, plan, vdd, core_bench.slice_instance(rails), core_bench.SLICE_PORTS, saves)

@@ -14,7 +14,9 @@ from . import flip, sim, stimulus
 CORE_PORTS = ["CLK", "CEN", "WE", "A0", "A1", "A2", "A3", *[f"D{bit}" for bit in range(16)], "TEST", "INTEG", "FIRE"]
 SLICE_PORTS = ["CLK", "CEN", "WE", "A0", "A1", "A2", "A3", "D0", "TEST", "INTEG", "FIRE"]
 OUTPUT_LOAD = "10f"
+PULL_UPS = 32  # two a cell, sixteen cells a column
 SENSOR_NODES = ["xsensor.out_mon", "xsensor.out_rep"]
+MARCH_NODES = SENSOR_NODES  # the sensor nodes whose figures a self-test run reports
 
 
 def wordline_load():
@@ -36,7 +38,8 @@ def aged(folder, top_text, instance, shift):
     top.write_text(top_text)
     out = folder / "top_aged.spice"
     subprocess.run([sys.executable, "-m", "farms.shift", "--netlist", str(netlist), "--top", str(top), "--instance", instance,
-                    "--cell", "farms_column", "--rail", "VDDC", "--shift", f"{shift}", "--out", str(out)],
+                    "--cell", "farms_column", "--rail", "VDDC", "--shift", f"{shift}", "--out", str(out),
+                    "--expect", str(PULL_UPS)],
                    check=True, cwd=sim.ROOT)
     return out.read_text()
 
@@ -50,8 +53,10 @@ def core_top(shift=None, folder=None):
 
 
 def slice_top(shift=None, folder=None, sensor=True):
+    """The slice; with a shift, even 0 V, its monitored column goes through farms.shift, so that every shift
+    of one mismatch seed has the same netlist and hence the same random draws."""
     own = (sim.CELLS / "farms_sensor.spice").read_text() * sensor + "\n" + wordline_load() + "\n" + (sim.BENCHES / "farms_slice.spice").read_text()
-    if shift:
+    if shift is not None:
         own = aged(folder, own, "XCOL0", shift)
     return sim.netlist() + "\n" + own
 
@@ -231,14 +236,14 @@ def trip_point(small, large, shifts=(20.0, 100.0)):
 def sensor():
     """The slice, once with a 20 mV and once with a 100 mV shift, as two processes."""
     _, vdd, _ = sim.conditions()
-    nodes = ["vddc_mon", "vddc_rep", *SENSOR_NODES]
+    nodes = ["vddc_mon", "vddc_rep", *MARCH_NODES]
     figures = {}
     runs = {}
     for shift in (0.02, 0.1):
         name = f"shift{round(shift * 1e3)}"
         top = lambda folder, shift=shift: slice_top(shift, folder)
         runs[name] = start_march(name, top, slice_instance(), SLICE_PORTS, nodes, 1, vdd, "xslice.")
-    results = {name: collect(*run, vdd, 1, SENSOR_NODES) for name, run in runs.items()}
+    results = {name: collect(*run, vdd, 1, MARCH_NODES) for name, run in runs.items()}
     small, large = results["shift20"], results["shift100"]
     figures["flag_shift20"] = small["flag"]
     figures["flag_shift100"] = large["flag"]
@@ -298,7 +303,7 @@ def charge(shifts=(0.0, 0.05, 0.1, 0.15), setpoint=0.09):
     runs = {}
     for shift in shifts:
         folder = sim.run_folder(f"charge_{round(shift * 1e3)}")
-        top = slice_top(shift, folder, sensor=False) if shift else slice_top(sensor=False)
+        top = slice_top(shift, folder, sensor=False)
         saves = ["i(vmon)", "i(vrep)", "v(q0)"]
         runs[shift] = (folder, sim.start(folder, f"charge {shift}", deck(top, plan, vdd, slice_instance((vdd - setpoint, vdd - setpoint)),
                                                                           SLICE_PORTS, saves)))

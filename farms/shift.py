@@ -377,10 +377,13 @@ def main(arguments=None):
     parser.add_argument("--rail", required=True, help="port of the cell that feeds the pull-ups")
     parser.add_argument("--shift", type=float, required=True, help="volts added to each pull-up gate")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--expect", type=int, help="number of pull-ups that must be shifted, or the run fails")
     options = parser.parse_args(arguments)
     try:
         text, count, aged_name = insert_shift(options.netlist, options.top, options.instance, options.cell,
                                               options.rail, options.shift)
+        if options.expect is not None and count != options.expect:
+            raise NetlistError(f"{count} pull-ups of {options.instance} are on {options.rail}, not {options.expect}")
         Path(options.out).write_text(text)
     except (NetlistError, OSError) as error:
         print(f"shift: {error}", file=sys.stderr)

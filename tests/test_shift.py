@@ -95,6 +95,31 @@ def test_command_line_writes_the_copies(tmp_path):
 
 # GATE LEVEL IN NGSPICE
 
+def test_wrong_pull_up_count_fails(tmp_path):
+    arguments = ["--netlist", CASES / "cells.spice", "--top", CASES / "core.spice", "--instance", "xcol0",
+                 "--cell", "small_column", "--rail", "VDDC", "--shift", "0.1", "--out"]
+    assert run_script(*arguments, tmp_path / "right.spice", "--expect", "8").returncode == 0
+    done = run_script(*arguments, tmp_path / "wrong.spice", "--expect", "32")
+    assert done.returncode == 1
+    assert "not 32" in done.stderr
+    assert not (tmp_path / "wrong.spice").exists()
+
+
+def test_product_column_shifts_32_pull_ups(tmp_path):
+    """The column of cells/ on the schematic and extracted (make layout extract writes it)."""
+    top = tmp_path / "top.sp"
+    ports = "WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB PCHB WEN DIN CLAMP VDDC VDD VSS"
+    top.write_text(f"XCOL0 {ports} farms_column\nXREP {ports} farms_column\n")
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    netlists = [[cells / "farms_column.spice", cells / "farms_bitcell.spice"]]
+    extracted = cells.parent / "build/extracted/farms_column.spice"
+    assert extracted.exists(), "the extracted column is missing: make layout extract"
+    netlists.append([extracted])
+    for files in netlists:
+        text, count, aged = insert_shift(files, top, "XCOL0", "farms_column", "VDDC", 0.1)
+        assert count == 32, files
+
+
 def test_shifted_gate_sits_above_the_old_gate(tmp_path):
     top = tmp_path / "top.sp"
     top.write_text(f"""gate sources of the shift script
