@@ -129,16 +129,62 @@ Sensor
   the latch's kick stops at the cascodes. The offset is 1.36 mV sigma over 30 seeds at tt and the kick
   at most 0.024 mV. The preamplifier adds about 0.14 pF to each integrator and lifts both by 45 to
   54 mV when TEST rises, which the integrator reset at INTEG removes.
+* **The comparator's preamplifier divides the integrators' difference.** Its pair's gate capacitance
+  couples the two integrators through the pair's common source, which holds still for a difference and
+  follows a common mode. An AC bench of the comparator alone at tt, inputs at 0.5 V, gives 198 fF a side
+  for a difference and 83 fF for a common mode. The end voltage is set by the common-mode capacitance
+  and the trip difference by the larger differential one, so every offset referred to the comparator
+  input weighs more in equivalent shift than the plan's budget assumed, and the more so the smaller the
+  integrator capacitor. The trip point itself does not move, because both integrators are divided alike.
+  A quarter of the preamplifier's current only brings the differential figure to 162 fF. Still open: the
+  plan's fallback, a ratioed share of the replica current subtracted from both integrators, lowers the
+  common mode so that the integrators can shrink.
 * **A conveyor attempt used devices outside the kit set.** Low-threshold mirrors, native followers on the
   pass gate and a low-threshold set-point reference reached 52 to 79 degrees under write current, but the
   design is held to nfet_01v8, pfet_01v8 and cap_mim_m3_1, so that attempt was not taken. It also kept
   24 degrees at idle at ff_hot and lost its operating point at fs_hot under mismatch.
+* **A conveyor on the allowed devices alone missed its targets.** A set-point from two NMOS followers of
+  unequal size, an NMOS pair driving an 80-unit pass-gate diode through a short-channel mirror, and 80
+  pass, 80 main and 10 trip units of 4/0.5 gave 81 degrees idle and 51 under write current at tt, but
+  refill of 12.6 to 29 ns, no copy-loop gain under write at ff_hot and sf_cold, no rail-loop gain at idle
+  at ff_hot, rails 65 to 106 mV below VDD across corners, start-up up to 204 ns, no operating point at
+  ss_cold, and rails still parked 30 to 40 mV above the set-point after start-up. Refill within 10 ns
+  needs the pass-gate pole above about 27 MHz, so the diode must carry 7 to 10 uA under write, which a
+  class-A pair delivers only over a rail error that the margin does not allow at every corner. A pass-gate
+  buffer is ruled out here: 80 units need 1.02 to 1.06 V of gate drive cold but only 0.17 to 0.21 V at
+  idle hot, beyond the reach of a regular NMOS or PMOS follower. The first cut stays in. A lead
+  capacitor from the rail to the pass gate and a class-AB control stage are the next candidates.
+* **The chopped sensor with the first-cut conveyor missed the trip by about 100 mV at tt.** With two
+  identical chains exchanged by SWAP and the 137-cycle plan, the chain nodes were still 8 to 12 mV above
+  their regulated level at INTEG rise, so the decoupling capacitors gave 12 fC to the monitored rail
+  and 7 fC to the replica uncounted, and each chain's copy lagged its pass device by about 8 fC at the
+  exchange (copied 49 against 57 fC passed in the first half, 74 against 70 in the second). With an
+  ideal bench-only conveyor in its place the trip sat at 33 mV, and at 51 mV once a twin of the dump
+  follower loaded the replica integrator as the follower loads the monitored one. The chopped sensor
+  waits for a conveyor that regulates without parking and refills within a quarter of the gap.
 * **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
   compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
   ``lt`` and compute settling from vectors.
 * **The whole-core operating point took about 7 minutes** of gmin stepping once the sensor was in. The
   whole-core and slice benches start from ``uic`` instead: the supply is on at 0 s, every node starts
   at 0 V except the cells that a bench initialises, and 20 ns pass before the first clock edge.
+
+Layout
+------
+
+* **Implant necks at the column's well taps.** A well tap in every tap row sat 0.29 um from the
+  substrate tap's P+ implant and 0.365 um from a pull-down's N+ implant, and Magic's implant generation
+  joined them with necks 0.045 um wide (nsdm.2, 32 places). The well tap moved to the middle of the well
+  and is strapped to the VDD line in metal 1.
+* **Substrate taps too close to gate contacts.** With taps centred between cells at a 2.3 um pitch, each
+  was 0.165 um from a pull-down's gate contact (licon.14, licon.9 and psdm.5a, 64 places each). The cell
+  pitch went to 2.4 um and each tap moved 0.05 um away from its gate contact.
+* **Via pads too wide for the track pitch.** Pads 0.32 um tall on 0.26 um metal-1 tracks, and 0.32 um wide
+  on metal-2 lines 0.4 um apart, broke met1.2 and met2.2. The metal-2 pad now runs along the column at
+  the line width and the metal-1 pad across it on its track.
+* **LVS refused the wire-estimate capacitors** of the column and bit cell schematics, since they cannot be
+  drawn. The bitline and rail estimates moved into farms_core, the sensor slice and the rail loads of the
+  conveyor and start-up benches, and the 0.15 fF node estimates of the bit cell were dropped.
 
 Benches
 -------

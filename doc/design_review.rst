@@ -135,7 +135,8 @@ schematic.
      - Flip read from a fit through each corner's measured points; rail charge split into contention,
        node charging, bitline flow and leakage; the spread of s narrowed.
      - The charge split is ``make charge_split`` (doc/sensor_leakage.rst, by hand). ``make sensor_sweep``
-       is not built yet (sensor_sweep and sensor_plan_chopped in signoff/pending).
+       reads the flip of every corner and seed with farms/flip.py; it is built but its record waits for the
+       chopped sensor (sensor_sweep and sensor_plan_chopped in signoff/pending).
    * - C2
      - Droop builds up over consecutive flips and reaches 164 to 193 mV below VDD at ff_hot.
      - serious

@@ -80,27 +80,37 @@ doc/sensor_charge.rst.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), together
-with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, and pytest. The last line of
+with ngspice, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, and pytest. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
 stands in `signoff/pending`.
 
-`make plots` also needs matplotlib, which Debian provides as `python3-matplotlib`
+`make plots` and `make sensor_sweep` also need matplotlib, which Debian provides as `python3-matplotlib`
 (`apt-get install python3-matplotlib`).
 
 | Command | What it does |
 |---|---|
 | `make selftest` | the whole macro on transistors at typical: checkerboard and its inverse, then the self-test with fresh cells and with a 100 mV pull-up shift on the monitored column; prints the failures and both flags |
-| `make check` | the tests (pytest), then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make layout` | the column's layout, built by Magic from layout/farms_column.tcl into build/layout (no GDS is committed) |
+| `make check` | the layout and its extraction, the tests (pytest), then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make sensor_seeds` | the sensor slice over 40 mismatch seeds at tt with 20 and 100 mV, and the cell floor with both rails held by bench sources; writes doc/sensor_seeds.rst |
+| `make sensor_sweep` | the shift from 0 to 150 mV at all five corners with both seeds, flip points from farms/flip.py and margins in sigma from the seeds record; writes doc/sensor_sweep.rst and a PNG |
 
 `signoff/farms.toml` holds every locked row of the macro and judges the schematic (kind models).
 `signoff/farms_column.toml` and `signoff/farms_sensor.toml` (kind analog) each hold the one locked row
-of the column or the sensor alone. Neither block is drawn yet, so both judge the schematic, and their
-rows stand in `signoff/pending` until the layouts and their extracted netlists exist.
+of the column or the sensor alone. The column is drawn: its configuration runs DRC, LVS and extraction
+on the layout that `make layout` builds, its checkerboard row on the extracted netlist, and a planted
+layout fault (tests/faults/). The macro's benches still simulate the column's schematic, with its wire
+estimates placed in farms_core and the sensor slice. The sensor is not drawn yet.
+
+![Column layout](doc/column_layout.png)
+
+The column layout (Magic, from layout/farms_column.tcl): sixteen cells at a 2.4 um pitch, precharge and
+equalize above, write driver and clamps below, 10.1 by 52.8 um.
 
 `make charge` measures the monitored column's write charge over the March window against pull-up shift
 at every corner (doc/sensor_charge.rst). `make charge_split` splits that charge into contention, node
 charging, charge given back and leakage, with the solver step capped, and reads the flip point of each
-corner from the curves (doc/sensor_leakage.rst). Neither runs in CI. CI runs `.ci/run`, which installs the packages and calls
+corner from the curves (doc/sensor_leakage.rst). None of these runs in CI. CI runs `.ci/run`, which installs the packages and calls
 `make check`.
 
 ## Layout of the project
@@ -110,6 +120,7 @@ corner from the curves (doc/sensor_leakage.rst). Neither runs in CI. CI runs `.c
 | cells/ | one subcircuit a file, the reason for each size beside the device |
 | benches/ | plain ngspice decks and the sensor slice |
 | farms/ | bench runner, stimulus, pull-up shift insertion, butterfly margin, flip point |
+| layout/ | the column's Magic script |
 | signoff/ | the three configurations, the copies of the locked limits, open items |
 | doc/ | datasheet, design review, design notes, sensor charge, simulation time |
-| tests/ | pytest tests, inputs in tests/cases/ |
+| tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
