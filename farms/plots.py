@@ -28,6 +28,16 @@ def read_figures(path):
     return figures
 
 
+def finish(figure, axes, label, title, out):
+    """Label, grid and legend of a one-axes figure, written to out."""
+    axes.set_ylabel(label)
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def charge(folder, out):
     """folder holds CORNER.txt, the output of the charge bench at each corner."""
     figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
@@ -38,12 +48,7 @@ def charge(folder, out):
             raise ValueError(f"no charge figures for {corner} in {folder}")
         axes.plot(shifts, [figures[f"charge{shift}_fc"] for shift in shifts], marker="o", label=corner)
     axes.set_xlabel("pull-up shift (mV)")
-    axes.set_ylabel("column charge over the window (fC)")
-    axes.set_title("Monitored column write charge, schematic", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, "column charge over the window (fC)", "Monitored column write charge, schematic", out)
 
 
 def selftest(folder, out):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import charge_split, core_bench, flip, sim
+from . import charge_split, core_bench, flip, plots, sim
 from .plots import CORNERS, pyplot
 
 SEED_SHIFTS = (20, 100)           # mV, the fresh and aged shifts of the flag rows
@@ -432,12 +432,7 @@ def plot(curves, corners, out):
         axes.axhline(row, color="grey", linewidth=0.7, linestyle="--")
     axes.set_xticks(range(len(corners)), corners)
     axes.set_xlim(-0.5, len(corners) - 0.5)
-    axes.set_ylabel("flip point (mV of shift)")
-    axes.set_title("Sensor flip point by corner, schematic", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    plots.finish(figure, axes, "flip point (mV of shift)", "Sensor flip point by corner, schematic", out)
 
 
 # TARGETS
