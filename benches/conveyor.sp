@@ -46,7 +46,6 @@ IWR2 RW2 0 10u
 .subckt rail_load RAIL VDD VSS
 XDECAP RAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 BL BLB 0 0 0 0 RAIL VDD VSS farms_column
-CWRAIL RAIL VSS 5f ; rail wire estimate
 .ends rail_load
 XLI1 RI1 VDD 0 rail_load
 XLI2 RI2 VDD 0 rail_load

@@ -33,49 +33,56 @@ the benches drive TEST, INTEG and FIRE with the self-test sequence of doc/datash
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), taken from
-the `signoff run -j 5` on each of the three configurations that `.ci/run` made in a fresh clone with an
-empty HOME on 2026-12-23 (fixed seeds 1 and 2 for two-sample rows, and up to 40 seeds for the cell-margin and sense-amplifier rows).
-All three ended SIGNOFF OPEN: every miss stands in `signoff/pending`, and nothing is signed off. "open"
-marks a row that stands there with its reason.
+Every figure below comes from the `signoff run -j 5` on each of the three configurations that `.ci/run`
+made in a fresh clone with an empty HOME on 2026-12-23 (fixed seeds 1 and 2 for two-sample rows, up to 40
+seeds for the cell-margin, sense-amplifier and comparator-offset rows). The macro's rows are from the
+schematic, with the column's wire estimates placed in farms_core and the sensor slice; the column's own
+row is from its extracted layout. signoff/farms.toml and signoff/farms_sensor.toml ended SIGNOFF OPEN,
+with every miss in `signoff/pending`, and signoff/farms_column.toml ended SIGNOFF PASS (DRC, LVS,
+extraction, its row on the extracted column and its planted layout fault). "open" marks a row that
+stands in `signoff/pending` with its reason.
 
-| Row | Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| selftest_typical | selftest.fails | at most 0 | 0 count | tt | met |
-| checkerboard | checkerboard.errors | at most 0 | 0 bits | every sample | met |
-| access_time | read.access_ns | at most 4 | 2.2331 ns | ss_cold sample 1 | met |
-| sensor_flags_shift | sensor.flag_shift100 | at least 1 | 0 logic | ss_cold sample 2 | missed, open |
-| sensor_clear_small_shift | sensor.flag_shift20 | at most 0 | 1 logic | tt sample 1 | missed, open |
-| sensor_trip_difference | sensor.trip_diff_mv | at least 30 | -0.000486 mV | sf_cold sample 2 | missed, open |
-| rail_droop | sensor.rail_droop_mv | at most 150 | 1514.9 mV | ss_cold sample 1 | missed, open |
-| conveyor_stability | conveyor.phase_margin_deg | at least 45 | 15.423 deg | ff_hot (none at ss_cold) | missed, open |
-| sensor_startup | startup.settle_ns | at most 150 | 1000 ns | ss_cold | missed, open |
-| hold_margin | hold.snm_mv | at least 250 | 557.55 mV | sf_cold sample 2 | met |
-| read_margin | read_snm.snm_mv | at least 90 | 359.45 mV | tt sample 36 | met |
-| read_margin_aged | read_snm_aged.snm_mv | at least 90 | 350.31 mV | tt sample 36 | met (stretch) |
-| power | power.power_mw | at most 0.5 | 0.47877 mW | tt sample 1 | met |
-| model_access_agreement | model.access_error_pct | at most 15 | none | - | not measured, open |
-| sequencer_bench | logic.failures | at most 0 | none | - | not measured, open |
-| sequencer_reset | logic.unknown_outputs | at most 0 | none | - | not measured, open |
-| sequencer_setup_slack | flow.setup_slack_ns | at least 0 | none | - | not measured, open |
-| sequencer_hold_slack | flow.hold_slack_ns | at least 0 | none | - | not measured, open |
-| sequencer_routed | flow.route_violations | at most 0 | none | - | not measured, open |
-| sensor_trip_point | sensor.trip_point_mv | at least 50, at most 70 | -7.9574e+05 mV | sf_cold sample 1 | missed, open |
-| comparator_decision | comparator.decision_ns | at most 4 | 2.7401 ns | sf_cold sample 1 | met |
-| comparator_flag | comparator.flag_errors | at most 0 | 0 count | every sample | met |
-| comparator_kick | comparator.kick_mv | at most 0.15 | 0.41518 mV | ff_hot sample 2 | missed, open |
-| mission_replica_rail | mission.rail_rep_mv | at most 10 | 0.00014548 mV | ff_hot | met |
-| mission_sensor_current | mission.sensor_current_na | at most 10 | 238.93 nA | ff_hot | missed, open |
-| sense_amp_set | sense_amp.wrong_reads | at most 0 | 0 reads | every sample | met |
-| column_checkerboard (farms_column) | column.errors | at most 0 | 0 bits | every sample | met on the schematic, open until drawn |
-| conveyor_stability (farms_sensor) | conveyor.phase_margin_deg | at least 45 | 15.423 deg | ff_hot (none at ss_cold) | missed, open |
+| Row | Figure | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| selftest_typical | selftest.fails | at most 0 | 0 count | tt | schematic | met |
+| checkerboard | checkerboard.errors | at most 0 | 0 bits | every sample | schematic | met |
+| access_time | read.access_ns | at most 4 | 2.2331 ns | ss_cold sample 1 | schematic | met |
+| sensor_flags_shift | sensor.flag_shift100 | at least 1 | 0 logic | sf_cold sample 1 | schematic | missed, open |
+| sensor_clear_small_shift | sensor.flag_shift20 | at most 0 | 1 logic | tt sample 1 | schematic | missed, open |
+| sensor_trip_difference | sensor.trip_diff_mv | at least 30 | 7.9575 mV | sf_cold sample 2 | schematic | missed, open |
+| rail_droop | sensor.rail_droop_mv | at most 150 | 201.29 mV | sf_cold sample 2 | schematic | missed, open |
+| conveyor_stability | conveyor.phase_margin_deg | at least 45 | 15.424 deg | ff_hot (none at ss_cold and sf_cold) | schematic | missed, open |
+| sensor_startup | startup.settle_ns | at most 150 | 435.25 ns | sf_cold | schematic | missed, open |
+| hold_margin | hold.snm_mv | at least 250 | 557.55 mV | sf_cold sample 2 | schematic | met |
+| read_margin | read_snm.snm_mv | at least 90 | 359.45 mV | tt sample 36 | schematic | met |
+| read_margin_aged | read_snm_aged.snm_mv | at least 90 | 350.31 mV | tt sample 36 | schematic | met (stretch) |
+| power | power.power_mw | at most 0.5 | 0.47911 mW | tt sample 1 | schematic | met |
+| model_access_agreement | model.access_error_pct | at most 15 | none | - | - | not measured, open |
+| sequencer_bench | logic.failures | at most 0 | none | - | - | not measured, open |
+| sequencer_reset | logic.unknown_outputs | at most 0 | none | - | - | not measured, open |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 | none | - | - | not measured, open |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 | none | - | - | not measured, open |
+| sequencer_routed | flow.route_violations | at most 0 | none | - | - | not measured, open |
+| sensor_trip_point | sensor.trip_point_mv | at least 50, at most 70 | 175.62 mV | sf_cold sample 1 | schematic | missed, open |
+| comparator_decision | comparator.decision_ns | at most 4 | 1.4637 ns | ss_cold sample 2 | schematic | met |
+| comparator_flag | comparator.flag_errors | at most 0 | 0 count | every sample | schematic | met |
+| comparator_kick | comparator.kick_mv | at most 0.15 | 0.02 mV | ff_hot sample 2 | schematic | met |
+| comparator_offset | comparator_offset.offset_mv | at most 1.5 | 1.3628 mV | tt, sigma of 30 samples | schematic | met |
+| mission_replica_rail | mission.rail_rep_mv | at most 10 | 0.00014664 mV | ff_hot | schematic | met |
+| mission_sensor_current | mission.sensor_current_na | at most 10 | 4.0929 nA | ff_hot | schematic | met |
+| sense_amp_set | sense_amp.wrong_reads | at most 0 | 0 reads | every sample | schematic | met |
+| column_checkerboard (farms_column) | column.errors | at most 0 | 0 bits | every sample | extracted | met |
+| conveyor_stability (farms_sensor) | conveyor.phase_margin_deg | at least 45 | 15.424 deg | ff_hot (none at ss_cold and sf_cold) | schematic; no layout yet | missed, open |
 
-The array meets its rows at every corner with both seeds, and power is 0.479 mW at tt against
-0.5 mW (the 0.35 mW aim is not reached, doc/design_notes.rst). The comparator now decides at every
+The array meets its rows at every corner with both seeds, and power is 0.479 mW at tt against 0.5 mW
+(the 0.35 mW aim is not reached, doc/design_notes.rst). The comparator, with its preamplifier, meets all
+of its rows, and the sensor draws 4.1 nA in mission mode at ff_hot. The bias now starts at every
 corner. The self-test at typical passes: FLAG stays clear with fresh cells and is raised with a 100 mV
-shift. The sensor still starts only at tt, ff_hot and fs_hot, and even there copy-unit mismatch and the
-trip fraction put the trip below 20 mV on most samples. The column write charge against shift is in
-doc/sensor_charge.rst.
+shift. The sensor's rows still miss: copy-unit mismatch of the first-cut chains and rails parked above
+the set-point put the trip below 20 mV at tt, ff_hot and fs_hot, and at sf_cold the rail sits about
+150 mV below VDD. The chopped sensor that answers this was built and tried but is not taken in yet
+(signoff/pending, doc/design_notes.rst). The column write charge against shift is in
+doc/sensor_charge.rst and doc/sensor_leakage.rst.
 
 ## Use
 
