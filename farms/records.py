@@ -136,15 +136,11 @@ def run_all(jobs, limit):
 
 
 def job_figures(job):
-    figures = {}
-    for line in (job.folder / "figures.txt").read_text(errors="replace").splitlines():
-        words = line.split(" = ")
-        if len(words) == 2:
-            try:
-                figures[words[0].strip()] = float(words[1])
-            except ValueError:
-                raise RecordError(f"{job.folder / 'figures.txt'}: {line!r} is not a figure") from None
-    return figures
+    path = job.folder / "figures.txt"
+    try:
+        return plots.read_figures(path)
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
 
 
 # RECORD FILES
@@ -184,11 +180,10 @@ def read_summary(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is absent, so the margins have no sigma: run make sensor_seeds first")
-    figures = {}
-    for line in path.read_text().splitlines():
-        words = line.split(" = ")
-        if len(words) == 2:
-            figures[words[0].strip()] = float(words[1])
+    try:
+        figures = plots.read_figures(path)
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
     missing = [name for name in ("input_sigma20_equivalent_mv", "input_sigma100_equivalent_mv") if name not in figures]
     if missing:
         raise RecordError(f"{path} lacks {', '.join(missing)}")
@@ -311,25 +306,12 @@ def reduce_sweep(rows, corners, seeds, shifts, sigmas):
 # TABLES
 
 def commit():
-    """HEAD of this tree, read from the repository's files."""
+    """HEAD of this tree, or unknown outside a git checkout."""
     try:
-        marker = sim.ROOT / ".git"
-        folder = Path(marker.read_text().split("gitdir:")[1].strip()) if marker.is_file() else marker
-        common = folder / "commondir"
-        common = (folder / common.read_text().strip()).resolve() if common.is_file() else folder
-        head = (folder / "HEAD").read_text().strip()
-        if not head.startswith("ref:"):
-            return head[:12]
-        reference = head.split(None, 1)[1]
-        for place in (folder / reference, common / reference):
-            if place.is_file():
-                return place.read_text().strip()[:12]
-        for line in (common / "packed-refs").read_text().splitlines():
-            if line.endswith(" " + reference):
-                return line.split()[0][:12]
-    except (OSError, IndexError):
-        pass
-    return "unknown"
+        done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=sim.ROOT, capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
 def rst_table(headings, rows):
