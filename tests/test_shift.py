@@ -93,8 +93,6 @@ def test_command_line_writes_the_copies(tmp_path):
     assert len(sources(out.read_text())) == 2
 
 
-# GATE LEVEL IN NGSPICE
-
 def test_wrong_pull_up_count_fails(tmp_path):
     arguments = ["--netlist", CASES / "cells.spice", "--top", CASES / "core.spice", "--instance", "xcol0",
                  "--cell", "small_column", "--rail", "VDDC", "--shift", "0.1", "--out"]
@@ -119,6 +117,8 @@ def test_product_column_shifts_32_pull_ups(tmp_path):
         text, count, aged = insert_shift(files, top, "XCOL0", "farms_column", "VDDC", 0.1)
         assert count == 32, files
 
+
+# GATE LEVEL IN NGSPICE
 
 def test_shifted_gate_sits_above_the_old_gate(tmp_path):
     top = tmp_path / "top.sp"
