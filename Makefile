@@ -1,5 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+# the Python that carries the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 RUN ?= /tmp/farms-runs
@@ -7,7 +9,7 @@ RUN ?= /tmp/farms-runs
 # keep at most seven whole cores in 24 GB.
 JOBS ?= 5
 
-.PHONY: check test signoff selftest charge charge_split plots layout extract sensor_seeds sensor_sweep
+.PHONY: check test signoff selftest charge_split plots layout extract sensor_seeds sensor_sweep
 
 # main job: whole-macro self-test at typical
 selftest:
@@ -34,16 +36,7 @@ test: extract
 signoff: layout
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
-# column write charge against pull-up shift at every corner
-charge:
-	@mkdir -p $(RUN)/charge
-	@for corner in $(CORNERS); do \
-	  echo "corner = $$corner"; \
-	  FARMS_CORNER=$$corner FARMS_RUN=$(RUN)/charge/$$corner $(PYTHON) -m farms.core_bench charge | tee $(RUN)/charge/$$corner.txt; \
-	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
-	done
-
-# split of the monitored rail's window charge at every corner, then the flips from its curves
+# monitored rail's window charge against shift at every corner, its split, then the flips from its curves
 charge_split:
 	@mkdir -p $(RUN)/charge_split
 	@for corner in $(CORNERS); do \
@@ -54,9 +47,10 @@ charge_split:
 	$(PYTHON) -m farms.charge_split --flips $(RUN)/charge_split
 	$(PYTHON) -m farms.charge_split --flips $(RUN)/charge_split --balance ss_cold,fs_hot
 
-# datasheet plots from the runs of make charge and make selftest
-plots:
-	$(PYTHON) -m farms.plots charge $(RUN)/charge doc/sensor_charge.png
+# datasheet plots from the runs of make charge_split and make selftest, and the layout
+plots: layout
+	$(LAYOUT_PYTHON) layout/png.py build/layout/farms_column.gds doc/column_layout.png
+	$(PYTHON) -m farms.plots charge $(RUN)/charge_split doc/sensor_charge.png
 	$(PYTHON) -m farms.plots selftest $(RUN)/selftest doc/selftest.png
 
 # SENSOR RECORDS

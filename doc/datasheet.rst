@@ -14,7 +14,7 @@ Plots
 -----
 
 Both plots are made by ``make plots`` (farms/plots.py) and are from the schematic. The charge plot is
-from the run of ``make charge`` in doc/sensor_charge.rst. The self-test plot is from the self-test bench
+from the run of ``make charge_split`` in doc/sensor_charge.rst. The self-test plot is from the self-test bench
 of the CI run that the README's table names: rails and integrators with fresh cells and with a 100 mV
 shift, INTEG rise and FIRE marked.
 

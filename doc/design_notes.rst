@@ -212,10 +212,10 @@ Benches
   read and aged read margins at tt and the read margin at sf_cold (hand runs, seed 1) are unchanged.
 * **The window charge depended on the solver's step.** A cell's contention current is not a stored
   charge, so ngspice's error control let a flip at sf_cold pass in steps of 0.17 to 0.4 ns, and the
-  window charge of ``make charge`` came out up to 20 % low (89.8 against 112.3 fC at sf_cold); the
-  replica's charge also moved with the monitored column's shift for that reason alone. ``make
-  charge_split`` caps the step at 50 ps, which agrees with 20 ps within 0.02 % (doc/sensor_leakage.rst).
-  The sensor and self-test benches still run uncapped, and doc/sensor_charge.rst is from the uncapped
-  bench.
+  window charge of the former ``make charge`` came out up to 20 % low (89.8 against 112.3 fC at
+  sf_cold); the replica's charge also moved with the monitored column's shift for that reason alone.
+  ``make charge_split`` caps the step at 50 ps, which agrees with 20 ps within 0.02 %
+  (doc/sensor_leakage.rst), and has replaced ``make charge``, so doc/sensor_charge.rst now comes from
+  the capped bench. The sensor and self-test benches still run uncapped.
 * **make plots failed with an import traceback** where matplotlib is not installed. farms/plots.py now
   names the missing package, and the README lists it.

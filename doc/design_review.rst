@@ -81,7 +81,7 @@ schematic.
      - With s at 5 % and V_end at 0.5 V the trip difference is 20 mV, under the 30 mV row.
      - serious
      - Integrators sized at the least-charge corner, contention-dominated writes.
-     - ``make charge`` (doc/sensor_charge.rst) gives s at all five corners; ``sensor.trip_diff_mv``
+     - ``make charge_split`` (doc/sensor_charge.rst) gives s at all five corners; ``sensor.trip_diff_mv``
        (row sensor_trip_difference) at every corner.
    * - R10
      - The self-test in one process runs past the 30-minute time-out, and the sensor rows need two

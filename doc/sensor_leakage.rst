@@ -12,7 +12,7 @@ Bench
 -----
 
 ``make charge_split`` runs ``python3 -m farms.charge_split`` at the five corners and then prints the
-flips (``--flips``). The slice and plan are those of ``make charge``: the sensor slice without its sensor,
+flips (``--flips``). The slice and plan are the sensor slice without its sensor,
 both rails held at VDD - 90 mV by bench sources, one initialising pass, two guard cycles and the
 ascending (w0, r0, w1, r1) element. The window runs from the INTEG edge to the FIRE edge, 63 cycles
 (630 ns) with 32 writes. Every monitored pull-up carries a series gate source of the shift (farms.shift).
@@ -54,8 +54,8 @@ Two solver effects shape the bench:
   112.32 fC), and the 32 writes then differ by 0.02 fC standard deviation. A 20 ps cap stopped with
   "timestep too small" at 960 ns in the 100 mV run at sf_cold.
 
-``make charge`` still runs with the default step, and its figures are off by up to 20 %. The same
-circuits run both ways on 2026-12-23 give:
+The former ``make charge`` ran with the default step, and its figures were off by up to 20 %. The
+same circuits run both ways on 2026-12-23 gave:
 
 =======  ===============  ============  =============  ==========
 Corner   0 mV, default    0 mV, 50 ps   s, default     s, 50 ps
@@ -69,8 +69,8 @@ fs_hot   278.1            282.5         30.4 %         28.2 %
 
 Charges are in fC. The error has either sign and is largest at the cold corners.
 
-Split of the present cell
--------------------------
+Split of the former cell
+------------------------
 
 Schematic, nominal, pull-ups w = 0.42 um and l = 0.15 um, from the runs of 2026-12-23 of
 ``FARMS_CORNER=<corner> python3 -m farms.charge_split --shifts 0,50,100 --jobs 1`` (0 and 100 mV only
@@ -221,10 +221,11 @@ Over the 40 seeds of the read rows at tt, the worst read margin goes from 359.5 
 one from 350.3 to 328.6 mV, against 90 mV. Hold loses up to 30 mV (sf_cold) against a 250 mV row and
 gains 22 mV at fs_hot.
 
-Recommendation
---------------
+Decision
+--------
 
-* We recommend the 0.25 um pull-up for the product cell. It takes the hot-corner leakage out of the
+* The 0.25 um pull-up is now the product cell's (cells/farms_bitcell.spice), and the column's layout
+  draws it at the same 2.4 um pitch with DRC and LVS clean. It takes the hot-corner leakage out of the
   window charge, narrows the spread of s from 2.9 to 1.3 times, and lets one trip fraction near 6.2 %
   hold the nominal flip between 50 and 70 mV at every corner.
 * It costs 13 to 31 mV of read margin and up to 30 mV of hold margin, all far above their rows, and 7 to
@@ -234,9 +235,9 @@ Recommendation
   the same headroom elsewhere. By hand, with the trip difference near 0.8 s V_end and the comparator's
   range near 0.5 V at ss_cold and 0.73 V at fs_hot, V_end at sf_cold can rise from about 0.29 V
   (limited by fs_hot) to 0.41 V (limited by ss_cold), which gives about 30 mV at sf_cold against 27 mV
-  with the present cell, before spread. The integrator sizing must be repeated with these charges
-  before the change is taken.
-* ``make charge`` should cap its step as this bench does, and doc/sensor_charge.rst should be rerun,
-  since its figures carry up to 20 % of step error.
-* Not run: the access, write and power benches and the sensor slice on the changed cell, mismatch on
-  the charge split, and the cell's layout, which must find room for the longer gates.
+  with the former cell, before spread. The integrators of the class-A sensor are sized with these
+  charges.
+* ``make charge`` was retired in favour of this bench, and doc/sensor_charge.rst was rerun on the new
+  cell with the step capped.
+* The access, checkerboard, power, cell-margin and sensor benches run on the new cell in every sign-off
+  run (README). Mismatch on the charge split has not been run.

@@ -1,4 +1,4 @@
-"""Whole-core and slice benches: checkerboard, read access, power, self-test, sensor and column charge."""
+"""Whole-core and slice benches: checkerboard, read access, power, self-test and sensor."""
 
 import argparse
 import math
@@ -290,37 +290,7 @@ def selftest():
             "difference_fresh_mv": results["fresh"]["difference_mv"], "difference_shift100_mv": results["shifted"]["difference_mv"]}
 
 
-# COLUMN CHARGE AGAINST SHIFT
-
-def charge(shifts=(0.0, 0.05, 0.1, 0.15), setpoint=0.09):
-    """Charge drawn from the monitored rail over the March window, with the rails held by bench sources
-    at the set-point. One process for each shift."""
-    corner, vdd, _ = sim.conditions()
-    # held rails need no settling or guard cycles
-    plan = stimulus.march(reads=False, settle=1, guard=2)
-    integrate, last_write, fire, _ = stimulus.march_edges(plan)
-    start, stop = stimulus.edge_time(integrate), stimulus.edge_time(fire)
-    runs = {}
-    for shift in shifts:
-        folder = sim.run_folder(f"charge_{round(shift * 1e3)}")
-        top = slice_top(shift, folder, sensor=False)
-        saves = ["i(vmon)", "i(vrep)", "v(q0)"]
-        runs[shift] = (folder, sim.start(folder, f"charge {shift}", deck(top, plan, vdd, slice_instance((vdd - setpoint, vdd - setpoint)),
-                                                                          SLICE_PORTS, saves)))
-    figures = {}
-    for shift, (folder, process) in runs.items():
-        sim.finish(folder, process)
-        table = sim.read_table(folder / "waves.txt", ["i(vmon)", "i(vrep)"])
-        time = table["time"]
-        window = (time >= start) & (time <= stop)
-        figures[f"charge{round(shift * 1e3)}_fc"] = float(numpy.trapezoid(-table["i(vmon)"][window], time[window]) * 1e15)
-        figures[f"replica{round(shift * 1e3)}_fc"] = float(numpy.trapezoid(-table["i(vrep)"][window], time[window]) * 1e15)
-    if 0.0 in shifts and 0.1 in shifts:
-        figures["s_pct"] = (1 - figures["charge100_fc"] / figures["charge0_fc"]) * 100
-    return figures
-
-
-BENCHES = {"checkerboard": checkerboard, "read": read, "power": power, "selftest": selftest, "sensor": sensor, "charge": charge}
+BENCHES = {"checkerboard": checkerboard, "read": read, "power": power, "selftest": selftest, "sensor": sensor}
 
 
 def main(argv=None):

@@ -122,8 +122,8 @@ set pitch 2.4
 proc bitcell {k yc} {
     device nfet 0.42 0.15 0.0 $yc 0
     device nfet 0.84 0.15 1.05 $yc 0
-    device pfet 0.42 0.15 2.4 $yc 0
-    device pfet 0.42 0.15 3.55 $yc 1
+    device pfet 0.42 0.25 2.4 $yc 0
+    device pfet 0.42 0.25 3.55 $yc 1
     device nfet 0.84 0.15 4.9 $yc 1
     device nfet 0.42 0.15 5.95 $yc 1
 

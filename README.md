@@ -86,13 +86,20 @@ doc/sensor_charge.rst and doc/sensor_leakage.rst.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), together
-with ngspice, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, and pytest. The last line of
-`signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
-stands in `signoff/pending`.
+```
+bash install.sh      # the Debian packages that CI installs too (run as root on a fresh machine)
+make selftest        # main job: the whole macro's self-test at typical, on transistors
+make check           # tests: layout, pytest, then signoff run on every configuration (what CI runs)
+```
+
+The project also needs `signoff`, the sign-off command installed on the machine (`signoff help`),
+together with ngspice, Magic, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, and
+pytest. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every miss stands in `signoff/pending`.
 
 `make plots` and `make sensor_sweep` also need matplotlib, which Debian provides as `python3-matplotlib`
-(`apt-get install python3-matplotlib`).
+(`apt-get install python3-matplotlib`), and `make plots` draws the layout PNG with the Python that
+`$PYTHON_EXE` names, which carries the klayout module.
 
 | Command | What it does |
 |---|---|
@@ -111,13 +118,14 @@ estimates placed in farms_core and the sensor slice. The sensor is not drawn yet
 
 ![Column layout](doc/column_layout.png)
 
-The column layout (Magic, from layout/farms_column.tcl): sixteen cells at a 2.4 um pitch, precharge and
-equalize above, write driver and clamps below, 10.1 by 52.8 um.
+The column layout (Magic, from layout/farms_column.tcl, drawn to PNG by layout/png.py in `make plots`):
+sixteen cells at a 2.4 um pitch with 0.42/0.25 um pull-ups, precharge and equalize above, write driver
+and clamps below, 10.1 by 52.8 um.
 
-`make charge` measures the monitored column's write charge over the March window against pull-up shift
-at every corner (doc/sensor_charge.rst). `make charge_split` splits that charge into contention, node
-charging, charge given back and leakage, with the solver step capped, and reads the flip point of each
-corner from the curves (doc/sensor_leakage.rst). None of these runs in CI. CI runs `.ci/run`, which installs the packages and calls
+`make charge_split` measures the monitored column's write charge over the March window against pull-up
+shift at every corner with the solver step capped (doc/sensor_charge.rst), splits it into contention,
+node charging, charge given back and leakage, and reads the flip point of each corner from the curves
+(doc/sensor_leakage.rst). None of these runs in CI. CI runs `.ci/run`, which installs the packages and calls
 `make check`.
 
 ## Layout of the project
