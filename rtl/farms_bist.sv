@@ -146,41 +146,69 @@ module farms_bist #(
     assign FIRE = fire_cycle & fire_late;
 
     // MARCH ACCESSES
-    // An access captured by the core at edge n is driven from the falling edge of cycle n - 1 to the
-    // falling edge of cycle n. The core's input registers sit behind its own clock buffer, so a
-    // change just after the rising edge could break their hold time.
-    logic        access;
-    logic        write;
-    logic [3:0]  word;
-    logic        one;
-    int          access_edge;
-    int          offset;
+    // The access that the core captures at edge n is decoded at edge n - 2 into the planned_*
+    // registers, then driven from the falling edge of cycle n - 1 to the falling edge of cycle n.
+    // The core's input registers sit behind its own clock buffer, so a change just after the rising
+    // edge could break their hold time, and the half-cycle path carries no logic.
+    localparam logic [WIDTH-1:0] INIT_BASE = WIDTH'(INIT_FIRST);
+    localparam logic [WIDTH-1:0] BASE_1 = WIDTH'(MEASURE_WINDOW + GROUP_1);
+    localparam logic [WIDTH-1:0] BASE_2 = WIDTH'(MEASURE_WINDOW + GROUP_2 - 16);
+    localparam logic [WIDTH-1:0] BASE_3 = WIDTH'(MEASURE_WINDOW + GROUP_3 - 48);
 
-    always_comb begin
-        access_edge = int'(cycle) + 1;
+    logic             access;
+    logic             write;
+    logic [3:0]       word;
+    logic             one;
+    logic [WIDTH-1:0] access_edge;
+    logic [WIDTH-1:0] offset;
+
+    always @* begin
+        access_edge = next_cycle + 1'b1;
         access = 1'b0;
         write = 1'b0;
-        word = 4'd0;
-        one = 1'b0;
-        offset = 0;
-        if (running && in_range(access_edge, INIT_FIRST, INIT_LAST)) begin
-            offset = access_edge - INIT_FIRST;
+        offset = '0;
+        if (in_range(int'(access_edge), INIT_FIRST, INIT_LAST)) begin
+            offset = access_edge - INIT_BASE;
             access = 1'b1;
             write = 1'b1;
-            word = 4'(15 - offset / 2);
-            one = 1'(offset % 2);
-        end else if (running && (in_range(access_edge, MEASURE_WINDOW + GROUP_1, MEASURE_WINDOW + GROUP_1 + 15)
-                              || in_range(access_edge, MEASURE_WINDOW + GROUP_2, MEASURE_WINDOW + GROUP_2 + 31)
-                              || in_range(access_edge, MEASURE_WINDOW + GROUP_3, MEASURE_WINDOW + GROUP_3 + 15))) begin
-            if (access_edge >= MEASURE_WINDOW + GROUP_3)      offset = access_edge - (MEASURE_WINDOW + GROUP_3) + 48;
-            else if (access_edge >= MEASURE_WINDOW + GROUP_2) offset = access_edge - (MEASURE_WINDOW + GROUP_2) + 16;
-            else                                         offset = access_edge - (MEASURE_WINDOW + GROUP_1);
+        end else if (in_range(int'(access_edge), MEASURE_WINDOW + GROUP_1, MEASURE_WINDOW + GROUP_1 + 15)) begin
+            offset = access_edge - BASE_1;
             access = 1'b1;
-            write = offset % 2 == 0;                     // w0, r0, w1, r1
-            word = 4'(offset / 4);
-            one = 1'(offset / 2 % 2);
+        end else if (in_range(int'(access_edge), MEASURE_WINDOW + GROUP_2, MEASURE_WINDOW + GROUP_2 + 31)) begin
+            offset = access_edge - BASE_2;
+            access = 1'b1;
+        end else if (in_range(int'(access_edge), MEASURE_WINDOW + GROUP_3, MEASURE_WINDOW + GROUP_3 + 15)) begin
+            offset = access_edge - BASE_3;
+            access = 1'b1;
         end
+        if (write) begin
+            word = ~offset[4:1];                         // descending, w0 then w1
+            one = offset[0];
+        end else begin
+            word = offset[5:2];                          // ascending w0, r0, w1, r1
+            write = ~offset[0];
+            one = offset[1];
+        end
+        access = access & next_running;
     end
+
+    logic        planned_cen;
+    logic        planned_we;
+    logic [3:0]  planned_a;
+    logic        planned_one;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
+            planned_cen <= 1'b0;
+            planned_we <= 1'b0;
+            planned_a <= 4'd0;
+            planned_one <= 1'b0;
+        end else begin
+            planned_cen <= access;
+            planned_we <= access & write;
+            planned_a <= word;
+            planned_one <= one;
+        end
 
     logic        bist_cen;
     logic        bist_we;
@@ -194,11 +222,11 @@ module farms_bist #(
             bist_a <= 4'd0;
             bist_d <= 16'd0;
         end else begin
-            bist_cen <= access;
-            bist_we <= access & write;
-            if (access) begin
-                bist_a <= word;
-                bist_d <= {16{one}};
+            bist_cen <= planned_cen;
+            bist_we <= planned_we;
+            if (planned_cen) begin
+                bist_a <= planned_a;
+                bist_d <= {16{planned_one}};
             end
         end
 
