@@ -7,11 +7,18 @@ RUN ?= /tmp/farms-runs
 # keep at most seven whole cores in 24 GB.
 JOBS ?= 5
 
-.PHONY: check test signoff selftest charge charge_split plots layout extract sensor_seeds sensor_sweep
+.PHONY: check test signoff selftest charge charge_split plots layout extract sensor_seeds sensor_sweep bist flow
 
 # main job: whole-macro self-test at typical
 selftest:
 	FARMS_RUN=$(RUN)/selftest $(PYTHON) -m farms.core_bench selftest
+
+# sequencer bench and reset test in Icarus, then the sequencer through the OpenROAD flow
+bist:
+	FARMS_RUN=$(RUN)/bist bash benches/logic.sh
+
+flow:
+	FARMS_FLOW_DIR=$(RUN)/flow bash flow/run_flow.sh
 
 # column layout, built from its Magic script into build/layout
 layout:

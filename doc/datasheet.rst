@@ -72,6 +72,83 @@ The initialising pass writes 0 and then 1 to each word. A column left all ones b
 otherwise see no flip before the window, and its rail, which the conveyor can only charge, would enter
 the window above its set-point.
 
+Self-test sequencer
+-------------------
+
+farms_bist (rtl/farms_bist.sv) sits between the macro's pins and the core. In mission mode CEN, WE, ADDR
+and DIN pass straight to the core. During a self-test the sequencer drives them and the sensor controls,
+compares every read and shifts out the result. CLK reaches the core directly and Q bypasses the mux, so
+the mux adds setup time but no access time.
+
+============  =====  =====  ==========================================================================
+Port          Dir    Width  Function
+============  =====  =====  ==========================================================================
+CLK           in     1      clock of the core and the sequencer, 100 MHz during the self-test
+RST_N         in     1      asserted low at once, released at the second rising edge after it goes high
+BIST_START    in     1      a rising edge starts a test, through a two-flop synchroniser
+BIST_OUT      out    1      start bit 1, then pass, then flag, one bit a cycle, low otherwise
+CEN           in     1      macro pin, passed to the core outside a test
+WE            in     1      macro pin, passed to the core outside a test
+ADDR          in     4      macro pin, passed to the core outside a test
+DIN           in     16     macro pin, passed to the core outside a test
+CORE_CEN      out    1      to the core's CEN
+CORE_WE       out    1      to the core's WE
+CORE_A        out    4      to the core's A0 to A3
+CORE_D        out    16     to the core's D0 to D15
+Q             in     16     read data from the core, compared during a test
+TEST          out    1      sensor controls, low outside a test
+INTEG         out    1
+SWAP          out    1
+ZERO          out    1
+FIRE          out    1
+FLAG          in     1      comparator result, captured once a test
+============  =====  =====  ==========================================================================
+
+A test starts at the third rising edge after BIST_START rises, which is edge 0 below. BIST_START is
+ignored while a test runs, a level held high starts only one test, and a new rising edge after the end
+starts the same sequence again. BIST_START that is already high when RST_N is released counts as a
+rising edge. RST_N low forces TEST, INTEG, SWAP, ZERO, FIRE and BIST_OUT low and hands the core's ports
+back to the pins, with no help from initial values.
+
+The sequence has two parameters, GAP (even, 20 by default) and GUARD (16). Each integration window lasts
+W = 64 + 2 GAP cycles, the zero window starts at edge Z = 49 + GUARD and the measuring window at
+M = Z + W. A test lasts 182 + GUARD + 4 GAP cycles, 278 at the defaults.
+
+================================  ================  ==================================================
+Edges                             At the defaults   Action
+================================  ================  ==================================================
+0 to Z + 2 W                      0 to 273          TEST high
+17 to 48                          17 to 48          w0 then w1 on every word, descending
+49 to M - 1                       49 to 168         ZERO high
+Z to Z + 2 W - 1                  65 to 272         INTEG high
+Z + 6 + GAP to Z + 37 + 2 GAP     91 to 142         SWAP high in the zero window
+M + 6 + GAP to M + 37 + 2 GAP     195 to 246        SWAP high in the measuring window
+M + 1                             170               words 0 to 3 start (w0, r0, w1, r1 on each word)
+M + 17 + GAP                      206               words 4 to 11 start
+M + 49 + 2 GAP                    258               words 12 to 15 start
+Z + 2 W, second half              273               FIRE
+Z + 2 W + 1                       274               FLAG captured, TEST low
+Z + 2 W + 2 to Z + 2 W + 4        275 to 277        BIST_OUT: 1, pass, flag
+================================  ================  ==================================================
+
+A control listed at edge n changes just after that rising edge. An access listed at edge n is captured
+by the core at that edge, and the sequencer drives it from the falling edge before it to the falling
+edge after it, so the core's input registers get half a cycle of setup and of hold. FIRE rises at the
+falling edge of cycle Z + 2 W and falls at the next rising edge. Q of a read at edge n is sampled at
+edge n + 1, a whole cycle after the read starts, and every r0 and r1 is compared on all 16 bits. Any
+difference clears pass.
+
+``logic.failures`` comes from benches/logic.sh, which runs the sequencer with two instances of the core
+model (rtl/farms_model.sv), one fresh and one with a 100 mV shift, in Icarus at GAP 20 with GUARD 16 and
+at GAP 12 with GUARD 10. It checks every control edge and every access against the table, with two tests
+back to back, BIST_START held, pulsed and given again mid-test, the clock stopped in either phase, a
+stuck bit on every bit against r0 and against r1, and RST_N in the middle of a test. The reset test
+asserts RST_N with the clock stopped and the other pins held, then runs the clock and releases it, and
+``logic.unknown_outputs`` counts the outputs that were X or Z at any check. ``flow.*`` come from
+flow/run_flow.sh, which takes the RTL through the OpenROAD flow on sky130hd at 100 MHz with 5 % derates
+and the corners slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V). They are the worst setup and hold
+slack over both corners from the flow's finish report and the detailed router's violation count.
+
 Figures and test procedures
 ---------------------------
 

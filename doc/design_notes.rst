@@ -186,6 +186,20 @@ Layout
   drawn. The bitline and rail estimates moved into farms_core, the sensor slice and the rail loads of the
   conveyor and start-up benches, and the 0.15 fF node estimates of the bit cell were dropped.
 
+Sequencer
+---------
+
+* **Half-cycle access path too slow.** The first farms_bist decoded each access from the cycle counter
+  straight into the falling-edge registers that drive the core's ports. Through the flow that path had
+  5 ns at the slow corner (ss, -40 C, 1.60 V) and ended 2.68 ns short (flow/run_flow.sh, routed). The
+  access is now decoded one cycle ahead into rising-edge registers, so the half-cycle path carries no
+  logic, and the worst setup slack moved to the FLAG input (0.122 ns, with FLAG 9 ns after the edge).
+* **Icarus versions differ.** .ci/run puts /usr/bin first on PATH, which gives Icarus 12, while the
+  tools' PATH gives Icarus 13. Version 12 rejects a return from a task and the assignment of a whole
+  unpacked array, and both versions warn that they cannot follow a constant bit select in always_comb.
+  The sequencer and its benches avoid all three, and benches/logic.sh runs iverilog and vvp from the same
+  PATH because a vvp file of one version does not run on the other.
+
 Benches
 -------
 

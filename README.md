@@ -28,8 +28,11 @@ rail current to the integrator.
   farms_sensor  bias, 2 x conveyor, 2 x integrator, comparator, bypass, replica clamp --> FLAG
 ```
 
-The sequencer that will own the core's pins during the self-test (farms_bist) is not written yet, so
-the benches drive TEST, INTEG and FIRE with the self-test sequence of doc/datasheet.rst.
+The self-test sequencer (rtl/farms_bist.sv) owns the core's pins during a test and runs the 278-cycle
+sequence with the zero window and the chains exchanged A, B, B, A. It is checked in Icarus around a
+first real-number model of the core (rtl/farms_model.sv) and taken through the OpenROAD flow by
+flow/run_flow.sh (`make bist`, `make flow`). The transistor benches do not run it yet and still drive
+TEST, INTEG and FIRE with their own cycle plan.
 
 ## Results
 
@@ -58,11 +61,11 @@ stands in `signoff/pending` with its reason.
 | read_margin_aged | read_snm_aged.snm_mv | at least 90 | 350.31 mV | tt sample 36 | schematic | met (stretch) |
 | power | power.power_mw | at most 0.5 | 0.47911 mW | tt sample 1 | schematic | met |
 | model_access_agreement | model.access_error_pct | at most 15 | none | - | - | not measured, open |
-| sequencer_bench | logic.failures | at most 0 | none | - | - | not measured, open |
-| sequencer_reset | logic.unknown_outputs | at most 0 | none | - | - | not measured, open |
-| sequencer_setup_slack | flow.setup_slack_ns | at least 0 | none | - | - | not measured, open |
-| sequencer_hold_slack | flow.hold_slack_ns | at least 0 | none | - | - | not measured, open |
-| sequencer_routed | flow.route_violations | at most 0 | none | - | - | not measured, open |
+| sequencer_bench | logic.failures | at most 0 | 0 count | once | RTL and model, Icarus | met |
+| sequencer_reset | logic.unknown_outputs | at most 0 | 0 count | once | RTL, Icarus | met |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 | 0.1225 ns | slow and fast | routed, OpenROAD | met |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 | 0.1247 ns | slow and fast | routed, OpenROAD | met |
+| sequencer_routed | flow.route_violations | at most 0 | 0 count | once | routed, OpenROAD | met |
 | sensor_trip_point | sensor.trip_point_mv | at least 50, at most 70 | 175.62 mV | sf_cold sample 1 | schematic | missed, open |
 | comparator_decision | comparator.decision_ns | at most 4 | 1.4637 ns | ss_cold sample 2 | schematic | met |
 | comparator_flag | comparator.flag_errors | at most 0 | 0 count | every sample | schematic | met |
@@ -73,6 +76,11 @@ stands in `signoff/pending` with its reason.
 | sense_amp_set | sense_amp.wrong_reads | at most 0 | 0 reads | every sample | schematic | met |
 | column_checkerboard (farms_column) | column.errors | at most 0 | 0 bits | every sample | extracted | met |
 | conveyor_stability (farms_sensor) | conveyor.phase_margin_deg | at least 45 | 15.424 deg | ff_hot (none at ss_cold and sf_cold) | schematic; no layout yet | missed, open |
+
+The five sequencer rows are not from that CI run. They come from `signoff sim signoff/farms.toml logic`
+and `signoff sim signoff/farms.toml flow` on this tree, and their benches run once with no corner. The
+flow's slack is the worst of its slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with 5 %
+derates.
 
 The array meets its rows at every corner with both seeds, and power is 0.479 mW at tt against 0.5 mW
 (the 0.35 mW aim is not reached, doc/design_notes.rst). The comparator, with its preamplifier, meets all
