@@ -259,7 +259,8 @@ module farms_bist #(
 
     // FLAG CAPTURE AND RESULT
     // FLAG comes from the comparator's SR latch, which holds from its decision in the FIRE half cycle
-    // to the upcoming test, so one register samples it without a synchroniser.
+    // until TEST falls after the capture edge and presets it, so one register samples it without a
+    // synchroniser. TEST's own clock-to-output delay covers that register's hold time.
     logic flag;
 
     always_ff @(posedge CLK or negedge reset_n)
@@ -269,7 +270,8 @@ module farms_bist #(
         end else begin
             if (next_running && upcoming == CAPTURE)
                 flag <= FLAG;
-            BIST_OUT <= next_running && (upcoming == STOP + 2 || (upcoming == STOP + 3 && pass) || (upcoming == STOP + 4 && flag));
+            BIST_OUT <= next_running && (upcoming == STOP + 2 || (upcoming == STOP + 3 && pass)
+                                      || (upcoming == STOP + 4 && flag));
         end
 
 endmodule

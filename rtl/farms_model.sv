@@ -24,7 +24,7 @@ module farms_model #(
     // integrators and comparator
     parameter real TRIP = 0.062,            // trip units against main units
     parameter real COMMON_MODE = 0.6,       // share k of the replica role taken from both integrators
-    parameter real INTEGRATOR_FF = 110.0,   // end voltage near 0.33 V at ss_cold
+    parameter real INTEGRATOR_FF = 110.0,   // g Q (1 - k) over a 0.33 V end voltage, ss_cold charge
     parameter real OFFSET_MV = 0.0          // comparator offset, referred to the monitored input
 ) (
     input  logic        CLK,
