@@ -148,7 +148,7 @@ module farms_bist_tb;
     int start_edge = -1;
     bit expect_pass = 1, expect_fresh_flag = 0;
     logic [2:0] fresh_result, aged_result;
-    logic flag_at_capture;
+    logic fresh_flag_at_capture, aged_flag_at_capture;
 
     // Edge index + 1 captures what cycle index drove, and the pins own the core outside a test.
     task automatic check_access(input int index);
@@ -169,26 +169,29 @@ module farms_bist_tb;
         end
     endtask
 
+    // BIST_OUT after edge index: start bit, pass and flag, low otherwise
+    function automatic logic serial_bit(input int index, input logic pass, input logic flag);
+        if (index == FIRE_CYCLE + 2) return 1'b1;
+        if (index == FIRE_CYCLE + 3) return pass;
+        if (index == FIRE_CYCLE + 4) return flag;
+        return 1'b0;
+    endfunction
+
     task automatic check_controls(input int index);
         logic [4:0] wanted;
-        logic out;
         wanted = index < 0 ? 5'b0 : controls_at(index);
         expect_equal($sformatf("controls after edge %0d", index), fresh_control, wanted);
         expect_equal($sformatf("aged controls after edge %0d", index), aged_control, wanted);
-        out = 0;
-        if (index == FIRE_CYCLE + 2) out = 1;
-        if (index == FIRE_CYCLE + 3) out = expect_pass;
-        if (index == FIRE_CYCLE + 4) out = expect_fresh_flag;
-        expect_equal($sformatf("BIST_OUT after edge %0d", index), fresh_out, out);
-        if (index == FIRE_CYCLE + 4) out = 1;
-        if (index == FIRE_CYCLE + 3) out = 1;
-        expect_equal($sformatf("aged BIST_OUT after edge %0d", index), aged_out, out);
+        expect_equal($sformatf("BIST_OUT after edge %0d", index), fresh_out,
+                     serial_bit(index, expect_pass, expect_fresh_flag));
+        expect_equal($sformatf("aged BIST_OUT after edge %0d", index), aged_out, serial_bit(index, 1, 1));
         if (index >= FIRE_CYCLE + 2 && index <= FIRE_CYCLE + 4) begin
             fresh_result[FIRE_CYCLE + 4 - index] = fresh_out;
             aged_result[FIRE_CYCLE + 4 - index] = aged_out;
         end
         if (index == FIRE_CYCLE + 4) begin
-            expect_equal("flag bit against the model's FLAG at capture", fresh_out, flag_at_capture);
+            expect_equal("flag bit against the fresh model's FLAG", fresh_out, fresh_flag_at_capture);
+            expect_equal("flag bit against the aged model's FLAG", aged_out, aged_flag_at_capture);
         end
     endtask
 
@@ -199,7 +202,10 @@ module farms_bist_tb;
         if (n >= 0) n++;
         if (n >= LENGTH) n = -1;
         if (edges == start_edge) n = 0;
-        if (n == FIRE_CYCLE + 1) flag_at_capture = fresh_flag;
+        if (n == FIRE_CYCLE + 1) begin
+            fresh_flag_at_capture = fresh_flag;
+            aged_flag_at_capture = aged_flag;
+        end
         if (RST_N) check_access(previous);
         #1;
         if (RST_N) check_controls(n);
