@@ -3,4 +3,4 @@
 set -euo pipefail
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq python3-numpy python3-pytest make rsync patch >/dev/null
+apt-get install -y -qq python3-numpy python3-pytest make rsync patch iverilog >/dev/null
