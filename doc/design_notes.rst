@@ -162,6 +162,15 @@ Sensor
   ideal bench-only conveyor in its place the trip sat at 33 mV, and at 51 mV once a twin of the dump
   follower loaded the replica integrator as the follower loads the monitored one. The chopped sensor
   waits for a conveyor that regulates without parking and refills within a quarter of the gap.
+* **The first-cut sensor's fresh margin at tt nearly vanished with the 0.25 um pull-ups.** The self-test
+  at tt (whole core, schematic, nominal) still meets selftest_typical, but the comparator input at FIRE
+  is +1.8 mV with fresh cells and -24.1 mV with a 100 mV shift (``signoff sim signoff/farms.toml selftest
+  --corner tt``, 2026-12-24), against about +15 and -20 mV with the 0.15 um pull-ups (doc/selftest.png
+  of the previous CI run). The slice at tt puts the trip at 3.5 mV (sensor bench, nominal). The window
+  charge fell from 182 to 140 fC at tt, and the first cut's fixed errors (rails parked above the
+  set-point at INTEG rise, the trip copy's share of that) did not shrink with it, so they now weigh more
+  against the trip share. No fix is taken inside the first cut: the class-A sensor with its zero window
+  removes every constant term from the difference.
 * **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
   compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
   ``lt`` and compute settling from vectors.

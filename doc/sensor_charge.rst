@@ -1,45 +1,46 @@
 Column write charge against pull-up shift
 =========================================
 
-Before the trip ratio and the integrators were sized, we measured the charge that the monitored
-column's cell rail delivers over the March window, with both rails held at VDD - 90 mV by bench
-sources, so that the sensor itself plays no part. The bench is ``make charge`` (farms/core_bench.py,
-``charge``): the sensor slice with its sensor left out, one initialising pass, then the ascending
+The sensor compares the charge that the monitored column's cell rail delivers over the March window
+with the replica's. We measure that charge with both rails held at VDD - 90 mV by bench sources, so
+that the sensor itself plays no part. The bench is ``make charge_split`` (farms/charge_split.py): the
+sensor slice with its sensor left out, one initialising pass, two guard cycles, then the ascending
 (w0, r0, w1, r1) element over all 16 words, integrating the rail source's current from INTEG rise to
-FIRE. Every monitored pull-up carries a series gate source of the given shift. Figures are from the
-schematic, nominal (no mismatch), from the run of ``make charge`` of 2026-12-22 with the circuits of
-this revision.
+FIRE (63 cycles, 32 writes). Every monitored pull-up carries a series gate source of the given shift,
+and the solver's step is capped at 50 ps, since a write's contention current is no stored charge and
+ngspice's error control does not follow it.
 
-====== ======= ======= ======= ======= ===========
-Corner 0 mV    50 mV   100 mV  150 mV  s (100 mV)
-====== ======= ======= ======= ======= ===========
-tt     173.5   162.2   150.9   140.6   13.0 %
-ss_cold 141.5  129.8   117.4   108.1   17.0 %
-ff_hot 304.8   265.7   239.8   221.5   21.3 %
-sf_cold 100.4  89.7    81.1    77.0    19.2 %
-fs_hot 299.3   245.9   209.5   182.9   30.0 %
-====== ======= ======= ======= ======= ===========
+Figures are from the schematic, nominal (no mismatch), with the 0.42/0.25 um pull-ups, from the run of
+``make charge_split`` of 2026-12-24 on the circuits of this revision.
 
-Charges are in fC over 32 flips. s is the fall of the charge for a 100 mV shift.
+=======  ======  ======  ======  ======  ===========  =========  ==========  ============
+Corner   0 mV    50 mV   100 mV  150 mV  s (100 mV)   Idle nA    Leakage %   Replica
+=======  ======  ======  ======  ======  ===========  =========  ==========  ============
+tt       140.3   132.6   125.4   118.7   10.6 %       0.069      0.03        140.32-140.34
+ss_cold  116.3   111.0   106.2   101.7   8.7 %        0.014      0.01        116.26-116.28
+ff_hot   170.8   162.3   154.2   146.3   9.7 %        2.46       0.91        170.81-170.84
+sf_cold  95.4    90.8    86.6    82.6    9.3 %        0.048      0.03        95.41-95.42
+fs_hot   159.6   150.4   142.3   134.9   10.8 %       2.94       1.16        159.65-159.68
+=======  ======  ======  ======  ======  ===========  =========  ==========  ============
+
+Charges are in fC over the window. s is the fall of the charge for a 100 mV shift, Idle nA the monitored
+rail's current between accesses with fresh cells, Leakage % that current's share of the fresh window
+charge, and Replica the replica's window charge over the four runs of a corner.
 
 .. image:: sensor_charge.png
 
 What this means
 ---------------
 
-* s is at least 13 % at every corner, well above the 7.5 % that the 30 mV trip-difference row needs
-  with a 0.5 V end voltage. A read draws almost nothing from the rail, so the charge is the writes'.
-* s varies by 2.3 times across corners (13.0 % at tt to 30.0 % at fs_hot), far over the 1.4 times within
-  which one fixed ratio can hold the trip between 50 and 70 mV. With the ratio fixed, the trip in mV is
-  about the ratio's share divided by s, so the trip at fs_hot sits at 0.43 of the trip at tt. No share
-  keeps both ends inside 50 to 70 mV, and the best compromise for the flag rows puts the trip near 85 mV
-  at tt and 35 mV at fs_hot. The project row sensor_trip_point stays open for this reason.
-* The replica's charge moves by up to 4 % at sf_cold between runs that differ only in the monitored
-  column's shift (96.1 to 100.4 fC), and by under 0.2 % at the other corners. The two columns share
-  wordlines and data, but the size of that coupling at sf_cold is not explained yet.
-* The trip share is 1/17 (16 main and 1 trip copy unit), chosen on the first cut before this run and
-  not changed since, because the sensor works at tt only so far. At tt it puts the trip near 45 mV
-  (5.9 % over 13.0 %).
-
-The first cut's integrators (0.48 pF) give an end voltage near 0.35 V at tt, and the trip difference is
-then about 0.8 s V_end, about 36 mV at tt.
+* s lies between 8.7 % (ss_cold) and 10.8 % (fs_hot), a spread of 1.25 times. With the former
+  0.15 um pull-up it spread 2.9 times, because pull-up leakage at the hot corners made up a fifth to a
+  quarter of the window charge (doc/sensor_leakage.rst). It is now about 1 % at ff_hot and fs_hot.
+* The window charge runs from 95 fC (sf_cold) to 171 fC (ff_hot), 1.8 times. The integrators are sized
+  at the low end and checked against the comparator's range at the high one.
+* The replica's charge moves by under 0.03 % between runs that differ only in the monitored column's
+  shift, so nothing that the two columns share carries the shift across.
+* The curves are close to straight. The flip for a trip fraction t lies where the charge has fallen to
+  1/(1 + t) of its fresh value. With t = 6.39 %, balanced between ss_cold and fs_hot, the nominal flips
+  are 55 (tt), 68 (ss_cold), 61 (ff_hot), 63 (sf_cold) and 52 mV (fs_hot), at least 32 mV from both flag
+  rows (``python3 -m farms.charge_split --flips ... --balance ss_cold,fs_hot`` on this run). Balanced
+  between tt and fs_hot, t = 7.12 % puts ss_cold at 76 mV, 24 mV under the aged row.
