@@ -167,9 +167,9 @@ Sensor
   is +1.8 mV with fresh cells and -24.1 mV with a 100 mV shift (``signoff sim signoff/farms.toml selftest
   --corner tt``, 2026-12-24), against about +15 and -20 mV with the 0.15 um pull-ups (doc/selftest.png
   of the previous CI run). The slice at tt puts the trip at 3.5 mV (sensor bench, nominal). The window
-  charge fell from 182 to 140 fC at tt, and the first cut's fixed errors (rails parked above the
-  set-point at INTEG rise, the trip copy's share of that) did not shrink with it, so they now weigh more
-  against the trip share. No fix is taken inside the first cut: the class-A sensor with its zero window
+  charge fell from 182 to 140 fC at tt, and we take it that the first cut's other errors (rails parked
+  above the set-point at INTEG rise, finding W1) did not shrink with it and now weigh more against the
+  trip share; the split of the difference was not measured. No fix is taken inside the first cut: the class-A sensor with its zero window
   removes every constant term from the difference.
 * **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
   compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
