@@ -169,8 +169,8 @@ Sensor
   of the previous CI run). The slice at tt puts the trip at 3.5 mV (sensor bench, nominal). The window
   charge fell from 182 to 140 fC at tt, and we take it that the first cut's other errors (rails parked
   above the set-point at INTEG rise, finding W1) did not shrink with it and now weigh more against the
-  trip share; the split of the difference was not measured. No fix is taken inside the first cut: the class-A sensor with its zero window
-  removes every constant term from the difference.
+  trip share; the split of the difference was not measured. No fix is taken inside the first cut:
+  the class-A sensor with its zero window removes every constant term from the difference.
 * **ngspice control-language slips** in the benches: ``<`` and ``>`` act as redirections, a failed string
   compare is silent, and the name ``last`` clashes with ``cross=last``. The benches use ``gt`` and
   ``lt`` and compute settling from vectors.
