@@ -195,4 +195,5 @@ schematic.
      - Leakage made a small part of the window charge, or the trip centred on measured curves.
      - ``make charge_split`` prints the split, the idle current and the leakage share at every corner, and
        the flips before and after a pull-up of L = 0.25 um (doc/sensor_leakage.rst, run by hand, not in
-       CI). The longer pull-up is not in the product cell yet.
+       CI). The 0.25 um pull-up is now the product cell's, and doc/sensor_charge.rst has its capped
+       charge curves at every corner (leakage at most 1.2 % of the window charge, s from 8.7 to 10.8 %).
