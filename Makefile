@@ -8,6 +8,7 @@ RUN ?= /tmp/farms-runs
 # A whole core with mismatch models takes about 2.9 GB and the self-test runs three, so five jobs
 # keep at most seven whole cores in 24 GB.
 JOBS ?= 5
+BLOCK_JOBS ?= 1
 
 .PHONY: check test signoff selftest charge_split plots layout extract sensor_seeds sensor_sweep bist flow
 
@@ -40,8 +41,17 @@ check: test signoff
 test: extract
 	$(PYTHON) -m pytest -q tests
 
+# The block configurations run beside the macro's on one core each, and each log is printed whole
+# once all have ended.
 signoff: layout
-	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  jobs=$(BLOCK_JOBS); [ $$config = signoff/farms.toml ] && jobs=$(JOBS); \
+	  signoff run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	status=0; for config in $(CONFIGS); do wait -n || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # monitored rail's window charge against shift at every corner, its split, then the flips from its curves
 charge_split:
