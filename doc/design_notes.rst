@@ -162,6 +162,66 @@ Sensor
   ideal bench-only conveyor in its place the trip sat at 33 mV, and at 51 mV once a twin of the dump
   follower loaded the replica integrator as the follower loads the monitored one. The chopped sensor
   waits for a conveyor that regulates without parking and refills within a quarter of the gap.
+* **The class-A chain is built alone first.** The chain that the sensor will use twice (a flipped
+  voltage follower on its own node, b from the bias through the pass device, the copy bank behind a
+  second mirror stage) and a conveyor bench that checks its operating point before it measures were
+  built and run at every corner with seeds 1 and 2 by hand (``signoff sim``, schematic). They meet
+  45 degrees, 25 ns of refill and 1.2 uA of class-A range everywhere (worst 46.7 degrees at sf_cold
+  seed 1, 24.7 ns at fs_hot seed 2, 2.37 uA), but its port list differs from the first-cut chain's, so
+  both wait for the sensor that is rebuilt around two of them and are not in the product tree yet. The
+  failures met on the way:
+
+  * **The first class-A chain fell 70 mV under a 1.2 uA load** (conveyor bench, tt, nominal). The
+    chain is a flipped voltage follower on its own node, with a pass-to-diode ratio of 3 and a sink of
+    four bias shares at the pass gate. Each share was twelve bias units in series, which gave a standing
+    current of 0.41 uA. At 1.2 uA the follower kept 21 % of it, so its gate-source voltage and the node
+    fell with it, to 166 mV below VDD. Eight units in series raised b to 0.62 uA at tt, and six units to
+    0.83 uA.
+  * **Refill of 42 ns under load.** With eight-unit shares and a 20 x 20 um decoupling capacitor (0.92 pF
+    on the node) the refill time constant at tt was 25 ns at idle and 42 ns at 1.2 uA, with 79 and 105
+    degrees of margin, because the follower's transconductance falls with its current. A 14 x 14 um
+    capacitor (0.52 pF) gave 17.0 and 25.7 ns and 69.6 and 97.8 degrees, but at fs_hot the follower then
+    fell to 27 % of its idle current at 1.2 uA and the node dropped 64 mV. Six-unit shares gave 12.8 and
+    16.3 ns at tt and 18.7 and 28.9 ns at fs_hot, where b is lowest (0.57 uA). A fifth sink share and a
+    fourth follower unit raised b to 0.73 uA at fs_hot (15.6 and 20.5 ns), and the idle margin at
+    ss_cold fell from 63.3 to 56.6 degrees.
+  * **The copy gave 2.9 times the pass current instead of 4 under load at ss_cold.** The first copy's
+    cascode had the follower's three units and carried the pass current while the follower's own current
+    fell, so at 1.2 uA it ran at 4.75 times the follower's density. The copy drain then sat 48 mV above
+    the node and 38 mV from VDD, too little for a weak-inversion device at -40 C (0.39 uA a unit against
+    0.51 uA in the pass device). The cascode now has three times the follower's units, which match its
+    density near the largest refill: the ratio is 4.1 at idle and 3.7 at 1.2 uA at ss_cold. The NMOS
+    mirror of the second stage still gives about 6 % less than its diode there, because its drain sits at
+    0.41 V against 0.68 V.
+  * **Refill of 30 ns under load on seed 2, and 45.2 degrees of margin on seed 1.** The bias's standing
+    current moves with mismatch, and b ranged from 0.61 to 1.64 uA over the two seeds and five corners.
+    Seeds with a low b refilled in 30.4 ns (fs_hot) and 30.2 ns (ss_cold) at 1.2 uA, and seeds with a
+    high b kept the least margin (45.2 degrees at sf_cold). Pass-gate units of 2/0.5 um instead of 4/0.5
+    um halve the capacitance on the pass gate, which let the decoupling capacitor shrink from 14 x 14 to
+    12 x 12 um (0.41 pF on the node, 14.5 mV a flip). The worst seeds then give 24.7 ns (fs_hot, seed 2)
+    and 46.7 degrees (sf_cold, seed 1).
+  * **The node sat 102 to 111 mV below VDD** (tt and fs_hot, nominal) with the reference diode matched
+    to the follower's density, because the two chains' reference legs draw their current from VSET and
+    pull it down (by 23 mV at tt in the final chain). The reference now has two units at one
+    bias share, about half the follower's density, and the node sits 19 to 31 mV above VSET, 62 mV
+    (ss_cold) to 102 mV (ff_hot) below VDD. The spread follows VSET, which moves with temperature.
+  * **The bias's set-point moves with mismatch.** On seed 1 at tt, VSET sat 174 mV below VDD against 107 mV
+    nominal, so the chain's node sat 145 mV below VDD and its standing current rose from 1.03 to 1.48 uA.
+    The chain follows VSET as designed (its node 28.5 mV above it), and the spread belongs to
+    farms_sensor_bias. Still open.
+  * **The conveyor bench fell back to a transient operating point** at tt with eight-unit bias shares.
+    The idle node sat at 1.797 V with the pass device off and the loaded node at -6.5 V, and the bench's
+    own checks stopped it. Nodesets on each chain's levels made it converge at tt, but at ss_cold and
+    sf_cold the loaded column's cells then settled metastable (both cell nodes at 0.53 to 0.64 V) and drew
+    1.1 to 1.6 uA from the rail, which the check on the pass current caught (2.3 uA against 1.2 uA).
+    Neither the cells' nodesets, nor ``.ic``, nor a gmin of 1e-10 S held them. The column's wordlines are
+    now high with BL on VSS and BLB on the rail, so every cell is held at 0 with no current, and the bench
+    has no nodeset and allows gmin stepping again. This adds the column's BLB junctions to the rail.
+  * **The conveyor bench took almost 4 minutes.** A 150-point DC sweep of the load took 170 to 190 s, and
+    the transient through the 1e12 H loop breaks took 29 s. The sweep now has 31 points and interpolates
+    the class-A limit, and the breaks are shorted with ``alter`` before the transient, which then takes
+    6.5 s.
+
 * **The first-cut sensor's fresh margin at tt nearly vanished with the 0.25 um pull-ups.** The self-test
   at tt (whole core, schematic, nominal) still meets selftest_typical, but the comparator input at FIRE
   is +1.8 mV with fresh cells and -24.1 mV with a 100 mV shift (``signoff sim signoff/farms.toml selftest
