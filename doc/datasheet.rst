@@ -23,26 +23,27 @@ shift, INTEG rise and FIRE marked.
 Core pins
 ---------
 
-The transistor core (farms_core) has these pins. The sequencer (farms_bist), which will own them during
-the self-test and add BIST_START, BIST_OUT and a reset pin, is not built yet.
+The transistor core (farms_core) has these pins. The sequencer (farms_bist, below) owns them during the
+self-test and adds BIST_START, BIST_OUT and RST_N at the macro's pins. The class-A sensor adds SWAP and
+ZERO ahead of FIRE; the core does not have them yet.
 
-============  =====  =====  ==========================================================================
-Pin           Dir    Width  Function
-============  =====  =====  ==========================================================================
-CLK           in     1      clock; an access starts at the rising edge, and the high phase must last
-                            at least 3.5 ns because the access timing runs inside it
-CEN           in     1      access enable, active high (a low CEN leaves the array untouched)
-WE            in     1      1 writes, 0 reads
-A0 to A3      in     4      word address, A0 least significant
-D0 to D15     in     16     write data
-Q0 to Q15     out    16     read data, held until the next read, 10 fF load each
-TEST          in     1      self-test mode: sensor on, bypass off, replica column live
-INTEG         in     1      integrators collect the copied rail charge while high
-FIRE          in     1      comparator decides on the rising edge
-FLAG          out    1      1 when the monitored column draws less charge than the trip point allows;
-                            preset to 1 while TEST is low
-VDD, VSS      supply        1.62 to 1.98 V
-============  =====  =====  ==========================================================================
+============  ======  =====  ==========================================================================
+Pin           Dir     Width  Function
+============  ======  =====  ==========================================================================
+CLK           in      1      clock; an access starts at the rising edge, and the high phase must last
+                             at least 3.5 ns because the access timing runs inside it
+CEN           in      1      access enable, active high (a low CEN leaves the array untouched)
+WE            in      1      1 writes, 0 reads
+A0 to A3      in      4      word address, A0 least significant
+D0 to D15     in      16     write data
+Q0 to Q15     out     16     read data, held until the next read, 10 fF load each
+TEST          in      1      self-test mode: sensor on, bypass off, replica column live
+INTEG         in      1      integrators collect the copied rail charge while high
+FIRE          in      1      comparator decides on the rising edge
+FLAG          out     1      1 when the monitored column draws less charge than the trip point allows;
+                             preset to 1 while TEST is low
+VDD, VSS      supply         1.62 to 1.98 V
+============  ======  =====  ==========================================================================
 
 Inputs are captured at the rising clock edge and may change at the falling edge. The data registers are
 clocked only when WE is high at the rising edge, so a read leaves them holding the last written word.
@@ -50,9 +51,11 @@ clocked only when WE is high at the rising edge, so a read leaves them holding t
 Self-test
 ---------
 
-The self-test must be clocked at 100 MHz. The integration window is 64 cycles long, and leakage collected
-over a longer window (a slower boot clock) would move the trip point, so the flag is only specified at
-that clock.
+The self-test must be clocked at 100 MHz, since leakage collected over longer windows (a slower boot
+clock) would move the trip point. The core's first-cut sensor has one 64-cycle integration window, and
+the transistor benches play it the plan below at the core's pins. The sequencer already runs the class-A
+sensor's 278-cycle plan with its zero window (next section), which the core follows once its sensor is
+rebuilt with SWAP and ZERO.
 
 =========  ========================  ==============================================================
 Edges      Array                     Sensor
