@@ -67,6 +67,38 @@ Array and control
   The write segment now starts with L = 0.3 um stages.
 * **SAE fell 310 ps after PCHB** when it was gated by the heavily loaded PCHB line. It is now taken from
   the precharge predriver through a small inverter.
+* **The replica timing tips the first-cut sensor's fresh flag.** The replica-bitline timing below is
+  built and measured, but it is kept out of farms_ctrl for now. With it the self-test at tt (whole core,
+  schematic, nominal, fresh cells) ends with the comparator input at +0.79 mV at FIRE and FLAG at 1,
+  where the present control gives +1.79 mV and FLAG at 0 (a hand run of the fresh self-test against
+  ``signoff sim signoff/farms.toml selftest --corner tt``), so selftest_typical would fail. The first
+  cut's trip sits within a few mV of 0 mV at tt, and any change to the array's timing can move it across.
+  Both wait for the class-A sensor, whose zero window removes the first cut's constant errors. The
+  replica timing's own failures and figures, from trials on the former 0.15 um pull-up cell:
+
+  * **Reads lost at ss_cold on the extracted column.** The drawn column adds about 2.05 fF of wire to
+    every wordline for each column, 35 fF a line against the decoder's 5 fF estimate, and the wordline's
+    rise at ss_cold grew from 142 to 342 ps. SAE, timed by the inverter chain, did not move, so it reached
+    20 % of the supply as the wordline crossed half of it (1.38 and 1.35 ns after the clock). The least
+    split at SAE 20 % was -0.6 and 6.6 mV, with 11 and 1 wrong bits on seeds 1 and 2 (read bench, ss_cold,
+    extracted column without the column's wire estimates). SAE and the end of the read wordline now come
+    from a replica wordline, driven by a copy of the decoder's row gate and driver and loaded like a real
+    row (34 access gates, 35 fF), and a replica bitline that eight replica cells discharge. A read ends
+    when the replica bitline trips its detector, and a write keeps the delay chain's end. With it every
+    bit reads right at all five corners with both seeds, the least split at SAE 20 % is 207 mV (fs_hot,
+    seed 1) and 242 mV at ss_cold, and access at ss_cold is 2.48 and 2.46 ns (read bench, extracted
+    column). The checkerboard at ss_cold and fs_hot reads every bit on both seeds.
+  * **The read swing stays near the full supply.** A cell takes the extracted bitline down at about 2.5
+    V/ns at ss_cold and 5 V/ns at tt, and the read wordline falls after the replica detector trips, 0.36
+    ns at ff_hot and 0.6 ns at ss_cold (end gate, WLEN, row gate, driver and the wordline's own fall,
+    column bench, extracted column, seed 1). By then the falling bitline has swung most of the way,
+    whatever the replica's ratio: four replica cells on 10 fF tripped when the real bitline was 0.35 V
+    down and eight cells on about 6 fF trip earlier, yet SAE 20 % moved by only 60 ps. The largest swing
+    is 1.5 to 1.94 V over the five corners (read bench, extracted column, both seeds), so the power that a
+    200 mV swing would save is not available with this decoder. The replica fires on reads only and costs
+    little, but power at tt is 0.485 and 0.487 mW on the schematic (seeds 1 and 2, against 0.479 mW
+    before) and 0.571 and 0.572 mW on the extracted column, against 0.5 mW. The split at SAE is far above
+    the amplifier's needs in return.
 
 Sensor
 ------

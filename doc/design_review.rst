@@ -6,9 +6,11 @@ cases through it by hand and reported only faults they could show. The first rev
 (R1 to R10) were fixed in the plan before any circuit was written. The second review's six cases (S1 to
 S6) arrived with the first cut and were checked against it. A third review of the chopped-sensor plan
 (C1 to C5) and four findings read from the first circuit's waveforms and charge runs (W1 to W4) came
-after the first cut; the plan took them in, and most of their fixes wait for the chopped sensor. The
-table gives each failing case, its
-severity, the fix or the reason for none, and the bench and figure, or make target, that covers it.
+after the first cut; the plan took them in, and most of their fixes wait for the chopped sensor. A
+review of the corners work (E1 to E6) and two reviews of the class-A sensor plan (F1 to F4, G1 to G4)
+followed, and their fixes wait for the class-A sensor and the replica timing. The table gives each
+failing case, its severity, the fix or the reason for none, and the bench and figure, or make target,
+that covers it.
 Where a status names a figure, it is from the sign-off run that the README's table names, on the
 schematic.
 
@@ -197,3 +199,101 @@ schematic.
        the flips before and after a pull-up of L = 0.25 um (doc/sensor_leakage.rst, run by hand, not in
        CI). The 0.25 um pull-up is now the product cell's, and doc/sensor_charge.rst has its capped
        charge curves at every corner (leakage at most 1.2 % of the window charge, s from 8.7 to 10.8 %).
+   * - E1
+     - The conveyor bench at sf_cold measured a loop whose operating point had failed (rail at
+       -0.6 V), and its 10 uA DC load is not the chain's load, since the decoupling carries each flip.
+     - serious
+     - Class-A chain sized for refill. The bench fails unless each node sits near its regulated level
+       and the pass and copy devices carry the load, prints the operating point, and loads the chain
+       with b alone and with the largest refill current.
+     - ``conveyor.phase_margin_deg`` (row conveyor_stability). The class-A chain and a bench with the
+       operating-point check are built and measured alone (doc/design_notes.rst, Sensor), but the
+       sensor still uses the first-cut chain, so the row still runs the first-cut bench
+       (sensor_class_a in signoff/pending).
+   * - E2
+     - The start-up bench takes each rail's final value from its last sample, so a rail that never
+       regulates reads as settled.
+     - serious
+     - Settling judged against each rail's regulated level, with a flat tail, and a rail still moving at
+       the end fails.
+     - ``startup.settle_ns`` (row sensor_startup). Not built yet: the bench is rebuilt with the class-A
+       sensor (sensor_class_a).
+   * - E3
+     - The access time never timed word 0, because its only read was the first of the run.
+     - moderate
+     - Word 0 read after a read of its inverse in word 15, so every bit of it toggles and is timed.
+     - ``read.access_ns`` (row access_time) at every corner with two seeds. Built with the replica
+       timing and held back with it (column_in_benches in signoff/pending); the present read bench still
+       times words 15, 6 and 9 only.
+   * - E4
+     - With a 20 to 37 ns refill, 61 to 76 % of the last flip's refill is still outside the integrators
+       when INTEG falls, and it cancels only for equal time constants.
+     - serious
+     - Class-A chains with time constants set by the bias; the sensor bench prints each node's voltage
+       change across the window times its capacitance.
+     - Not built yet (sensor_class_a). The chain alone refills in 6.7 to 24.7 ns over five corners and
+       two seeds (conveyor bench, schematic).
+   * - E5
+     - With the extracted column the wordline rises in 342 ps at ss_cold, and SAE from the inverter chain
+       fires at 6 mV of median split and loses reads.
+     - serious
+     - SAE and the read wordline's end from a replica wordline with a real row's load and a replica
+       bitline discharged by eight replica cells.
+     - ``read.split_mv`` with ``read.access_ns``, ``checkerboard.errors`` and ``sense_amp.wrong_reads``.
+       In trials with the extracted column every bit reads right at all five corners with two seeds and
+       the least split is 207 mV (doc/design_notes.rst), but the replica timing is held back because it
+       tips the first-cut sensor's fresh flag (column_in_benches). The macro's benches still simulate the
+       column's schematic.
+   * - E6, G1
+     - Every read takes the bitlines of all 17 columns to ground, so the extracted column draws more
+       than 0.5 mW at tt, and a 200 mV swing alone would not bring it under.
+     - serious
+     - None found yet: with the replica timing the read wordline still falls 0.36 to 0.6 ns after the
+       replica trips, when a cell has swung its bitline most of the way (doc/design_notes.rst). The
+       cut must come from the control, the amplifiers and outputs and the column drivers.
+     - ``power.power_mw`` at tt (row power): 0.475 and 0.478 mW on the schematic (``signoff sim``,
+       2026-12-24), 0.571 and 0.572 mW on the extracted column in trials. No per-block split of the
+       extracted bench yet (column_in_benches).
+   * - F1
+     - At an exchange each rail's own 200 fF moves by the chains' set-point difference, 4 mV of
+       equivalent shift per mV at ss_cold.
+     - serious
+     - Chains run A, B, B, A, so the two exchange steps cancel.
+     - Fresh-against-fresh sensor run printing the integrator difference across each exchange. Not built
+       yet (sensor_class_a). The sequencer runs A, B, B, A (``logic.failures``, edge by edge).
+   * - F2
+     - The trip copy's share of b, removed by a sink, leaves 10 to 16 mV of error.
+     - serious
+     - A zero window of equal length with the integrators exchanged cancels that share exactly.
+     - Not built yet (sensor_class_a). The sequencer drives ZERO over the zero window
+       (``logic.failures``).
+   * - F3
+     - A 340 um2 copy bank on the pass gate slows the refill to 44 to 69 ns.
+     - serious
+     - The bank moves behind a second mirror stage outside the loop.
+     - The class-A chain carries its bank behind a second stage and meets 45 degrees and 25 ns at every
+       corner with two seeds alone (conveyor bench, schematic); not yet in the sensor (sensor_class_a).
+   * - F4
+     - The main outputs' leftover standing current spreads each integrator's end voltage past the
+       comparator's range in about 13 % of seeds at ss_cold.
+     - serious
+     - Current memories on the main outputs, end voltage sized near 0.39 V at ss_cold.
+     - Not built yet (sensor_class_a).
+   * - G2
+     - A memory holds the refill current still flowing when it samples, 13 to 15 mV of flip.
+     - serious
+     - Zero window, guard long enough for every output to settle within 1 nA; the bench prints each
+       output's current at the hold edge.
+     - Not built yet (sensor_class_a). GAP and GUARD are parameters of the sequencer and its bench.
+   * - G3
+     - A trip-output memory slews too slowly and a second self-test starts from its old voltage.
+     - serious
+     - No memory on the trip output; main memories preset at TEST rise.
+     - A bench of two self-tests back to back. Not built yet (sensor_class_a). The sequencer bench runs a
+       second test after the first and checks that it runs the same way (``logic.failures``).
+   * - G4
+     - The monitored input ends within 20 to 50 mV of the comparator's range at ss_cold, and the trip
+       output's node falls from a sink's gate voltage at INTEG rise.
+     - serious
+     - k near 0.6 and V_end near 0.33 V; outputs joined a cycle before the reset is released.
+     - Not built yet (sensor_class_a).
