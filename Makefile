@@ -5,9 +5,9 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 RUN ?= /tmp/farms-runs
-# A whole core with mismatch models takes about 2.9 GB and the self-test runs three, so five jobs
-# keep at most seven whole cores in 24 GB.
-JOBS ?= 5
+# A whole core with mismatch models takes about 2.9 GB and the self-test runs three, so four jobs keep
+# at most six whole cores in 24 GB, with room for the block configurations that run beside them.
+JOBS ?= 4
 BLOCK_JOBS ?= 1
 
 .PHONY: check test signoff selftest charge_split plots layout extract sensor_seeds sensor_sweep bist flow
