@@ -254,6 +254,75 @@ Sensor
     the class-A limit, and the breaks are shorted with ``alter`` before the transient, which then takes
     6.5 s.
 
+* **The sensor around two class-A chains, first trials.** The sensor was then rebuilt around two
+  chains in a trial tree (rail and copy steering by SWAP, ZERO exchanging the integrators, current
+  memories on the main outputs with their controls derived from ZERO and INTEG, trip sinks, the core's
+  SWAP and ZERO pins and the 198 + 4 GAP cycle plan from mission mode). It is not in the product: no
+  sensor row is met with it yet and the self-test was not run on it. The common-mode subtraction, a
+  dump held near the monitored integrator, integrators sized for 0.33 V and the replica rail's
+  start-up precharge were not built in these trials. The failures met:
+
+  * **The chain's reference took microseconds to start.** VREF is pulled to VDD in mission mode and
+    carries the follower and cascode gates and VREFCAP, about 0.8 pF, which its sink of a sixth of a bias
+    unit discharged at about 0.36 V/us. In the start-up bench at tt (nominal, schematic) both rails still
+    sat at VDD 400 ns after TEST rose, and the bench read that as settled after 232 to 309 ns because it
+    judged against its last sample (finding E2). While BOOST is high a pull-down now drives VREF onto a
+    diode of eight units from VDD, and the bench judges each rail against the level of a flat 300 ns tail
+    of a 1.2 us run. The rails then settle to 1.719 V within 10 mV after 347 to 403 ns at tt (nominal),
+    against 150 ns. We tried a pull-down alone (VREF fell to 20 mV and took 300 ns to recover, because
+    VSET sources only a few microamperes), eight bias units switched by BOOST (VREF moved only 0.2 V
+    during the boost) and diodes of four and two units (VREF lands low and the rail dips to 1.56 V before
+    it rises). The tail is the reference node's own time constant, about 100 ns for two units at a sixth
+    of a bias unit on 0.8 pF. Still open: the cascode gates on a reference of their own, or a larger
+    reference current.
+  * **Mission current of 411 nA at ff_hot** once the two chains and their steering logic were in
+    (mission bench, nominal, schematic). Each minimum-length gate leaked 60 to 75 nA through its off
+    device. With L = 0.5 um in every gate of the control logic it fell to 62.7 nA, of which 57 nA ran
+    from the bypassed monitored rail through two off rail switches in series and the chain node into
+    the replica clamp. The rail switches are now six units of 4/0.5 um per path, and the sensor draws
+    5.2 nA at ff_hot with the replica rail at 0.1 uV. The switches' drop is printed by the sensor bench
+    (switch_drop_mv).
+  * **The monitored rail fell to 0.62 V at TEST rise** (sensor bench, tt, nominal). The chain nodes
+    floated near 0.15 V in mission mode, and the rail switch shared the bypassed rail's charge with the
+    chain's decoupling capacitor. Every cell of the monitored column could lose its data there. A small
+    PMOS gated by TEST now holds each chain node at VDD in mission mode, and the mission current stays at
+    5.25 nA at ff_hot. Start-up is slower with the precharge, because the pass device cannot pull a
+    node down and only the standing current brings it from VDD to its level: 543 to 574 ns at tt, and
+    at ss_cold both rails still move by 4 to 5 mV over the last 250 ns of the 1.2 us run, which the
+    bench reports as 1000 ns (start-up bench, nominal, schematic).
+  * **The first run of the class-A sensor ended near 1.0 V on both integrators** (sensor bench, tt,
+    nominal, schematic, before the precharge above). The flag stayed 0 at both shifts, the comparator
+    input was +50.1 mV at 20 mV and +42.2 mV at 100 mV, so the trip difference was 7.8 mV. The main
+    outputs were still moving by about 70 nA a cycle when the memories held (memory_a_drift20_na), so
+    the guard of 16 cycles does not let them settle within 1 nA (finding G2). The memories' drains then
+    fell from their sampled gate voltage near 0.6 V to the integrators' 0 V start, where the 2/2 um units
+    left saturation: the integrators rose 0.35 V in the first 35 cycles of the zero window and the held
+    unit current moved from 1.04 to 1.23 uA over the two windows as its drain rose. After the zero
+    window the difference was -74.3 mV, and the exchanges stepped it by -2.2 to +6.0 mV. The memories
+    went to 8/2 um units, which stay saturated near 0.1 V.
+  * **Trip difference of 7.0 mV at tt with the 8/2 um memories** (sensor bench, tt, seed 1, schematic):
+    the flag stayed 0 at both shifts, the comparator input was +49.2 mV at 20 mV and +42.2 mV at 100 mV,
+    and the integrators ended at 0.83 and 0.78 V. At INTEG rise the memories' drains fell from their
+    sampled level near 0.6 V to the integrators' 0 V start. That step coupled through each memory's
+    gate-drain overlap into its held gate, and each unit's current fell from 1.03 to 0.87 uA, so the
+    integrators rose 0.25 V in the first 12 cycles. Above that the held current rose with the drain
+    voltage (1.07 to 1.15 uA a unit over the measuring window), and each integrator leaked toward about
+    0.8 V, which compresses the signal. A current that depends on the integrator's own voltage is not the
+    same in the two windows, so the zero window no longer removes it (difference -46.5 mV after the zero
+    window, exchange steps -4.2 to +3.2 mV). The main outputs still moved by 21 to 44 nA a cycle at the
+    hold edge, and the run also showed 20.7 mV of switch drop with the 4/0.5 um switches and 151.6 mV of
+    rail droop. Each memory now sits behind an NMOS cascode biased from NBIAS, which holds its drain
+    near 0.15 V.
+  * **With the memory cascode the integrators still ended near 1.07 V** (sensor bench, tt, nominal,
+    schematic). Each held unit's current now moves by only 1.7 % over the two windows (1.096 to 1.115
+    uA), but the main outputs were still rising by 130 to 148 nA a cycle when the memories held, so the
+    guard of 16 cycles leaves their settling tail to the integrators. The comparator input was +14.6 mV
+    at 20 mV and +7.6 mV at 100 mV (trip difference 7.0 mV, difference -101.8 mV after the zero window,
+    exchange steps -2.0 to +5.5 mV). FLAG read 0 at 20 mV and 1 at 100 mV, but with a positive input the
+    1 is the preset of a comparator that did not decide at 1.07 V, so neither flag row is shown met.
+    Three attempts on the memories (2/2 um units, 8/2 um units, the cascode) leave the common mode out of
+    the comparator's range at tt. What is left is a guard that outlasts the second mirror stage's
+    settling (finding G2), the common-mode subtraction and integrators sized for 0.33 V at ss_cold.
 * **The first-cut sensor's fresh margin at tt nearly vanished with the 0.25 um pull-ups.** The self-test
   at tt (whole core, schematic, nominal) still meets selftest_typical, but the comparator input at FIRE
   is +1.8 mV with fresh cells and -24.1 mV with a 100 mV shift (``signoff sim signoff/farms.toml selftest
