@@ -3,22 +3,25 @@ Simulation time
 
 The plan budgeted the CI run from an assumed 1.3 ms of CPU per transistor per simulated ns with a third
 of the core active. The table sets the plan's figures beside the wall and CPU time of each bench in the
-CI run that the README's table comes from (``signoff run -j 5``, 8 cores, 24 GB, on 2026-12-23). CPU is the ngspice
-time that each command bench reports (``cpu_s``); the plain decks report none, and their wall time is
-taken from their run folders.
+CI run that the README's table comes from (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
+24 GB, on 2026-12-24, with ``signoff run -j 4`` on signoff/farms.toml and the two block configurations
+at one job each beside it). CPU is the ngspice time that each command bench reports (``cpu_s``); the
+plain decks report none, and their wall time is taken from their run folders.
 
 =================  ===========================  =====  =============  ===========  =========
 Bench              Netlist                      Runs   Plan CPU-min   Wall max     CPU-min
 =================  ===========================  =====  =============  ===========  =========
-selftest           whole core, 3 runs at once   1      80             20.0 min     52.4
-checkerboard       whole core, 64 cycles        10     140            15.1 min     123.2
-read               whole core, 9 cycles         10     \-             2.9 min      21.9
-power              whole core, 16 cycles        2      \-             3.4 min      6.7
-sensor             slice, 2 runs in parallel    10     240            6.6 min      90.0
-conveyor           column and conveyor, AC      5      \-             25.9 min     \-
-startup            sensor and two columns       5      \-             0.8 min      \-
-comparator         comparator                   10     \-             0.2 min      \-
-comparator_offset  comparator, 30 seeds at tt   30     \-             0.4 min      \-
+selftest           whole core, 3 runs at once   1      80             30.4 min     78.7
+checkerboard       whole core, 64 cycles        10     140            22.7 min     180.0
+read               whole core, 9 cycles         10     \-             3.7 min      31.2
+power              whole core, 16 cycles        2      \-             5.0 min      9.7
+sensor             slice, 2 runs in parallel    10     240            7.7 min      132.8
+conveyor           column and conveyor, AC      5      \-             under 1      \-
+startup            sensor and two columns       5      \-             1.3 min      \-
+flow               sequencer, OpenROAD          1      \-             1.8 min      \-
+logic              sequencer in Icarus          1      \-             under 0.1    \-
+comparator         comparator                   10     \-             0.3 min      \-
+comparator_offset  comparator, 30 seeds at tt   30     \-             0.6 min      \-
 mission            sensor, mission mode         2      \-             under 0.1    \-
 sense_amp          one sense amplifier          30     \-             under 0.1    \-
 hold               one bit cell                 10     \-             under 0.1    \-
@@ -27,15 +30,15 @@ read_snm_aged      one bit cell                 40     \-             under 0.1 
 column             extracted column alone       10     \-             see below    \-
 =================  ===========================  =====  =============  ===========  =========
 
-The whole ``.ci/run`` took 6,023 s (100 minutes), over the 80-minute budget and under the 120-minute
-cap. The spec check of signoff/farms.toml took 4,112 s of that, signoff/farms_column.toml 185 s for its
-row on the extracted column (DRC, LVS and extraction a few seconds each, the planted fault 4 s) and
-signoff/farms_sensor.toml 1,696 s. Both long figures come from one run: the conveyor bench at ss_cold,
-which now that the bias starts there reaches its operating point only by ngspice's transient fallback
-and took 26 minutes in each configuration before it failed. Without the 5 fF rail estimate that the
-bench's rail load had gained (beside a 1 pF decoupling capacitor) the same run failed after 8 minutes by
-hand, so the estimate was left out of that bench after this CI run; the change was not run through CI
-again. All benches together came to about 385 CPU-minutes.
+The whole ``.ci/run`` took 5,359 s (89 minutes), over the 80-minute budget and under the 120-minute
+cap. The spec check of signoff/farms.toml took 5,220 s of that and its two planted faults 100 s;
+signoff/farms_column.toml took 1,242 s for its row on the extracted column at one job (DRC, LVS and
+extraction a few seconds each) and signoff/farms_sensor.toml 130 s, both beside the macro's run. The
+conveyor bench no longer falls into a 26-minute transient operating point at ss_cold now that its rail
+carries no estimate beside its decoupling, and the block configurations no longer run after the macro's.
+The macro's benches ran at four jobs instead of five to leave memory for them, so its spec check took
+87 minutes against 69 before, and the whole run came out 11 minutes shorter than the previous one.
+All benches together came to about 450 CPU-minutes.
 
 What we learned:
 
@@ -43,10 +46,12 @@ What we learned:
   3,200 transistors, 1.6 s per simulated ns), a third of the plan's figure, because most of the array
   is idle for most of each cycle.
 * A whole core with the mismatch models takes about 2.9 GB of memory, and the slice about 0.9 GB. The
-  self-test runs its three simulations at once, and ``make check`` runs sign-off with five jobs so that
-  no more than seven whole cores are in memory.
+  self-test runs its three simulations at once, and ``make check`` runs the macro's sign-off with four
+  jobs so that no more than six whole cores are in memory beside the block configurations. A hand run
+  of seven whole cores beside other work was killed by the kernel for memory.
 * The breakpoints that the core benches place every 100 ps while the sense amplifiers decide cost no
   measurable time: a short core run at ss_cold took 93 s with them and 92 s without.
 * The whole-core operating point took about 7 minutes of gmin stepping once the sensor was in. The
   core and slice benches start from ``uic`` instead.
-* The 30-minute aim for CI is not met.
+* The 30-minute aim for CI is not met. The class-A sensor's self-test is about twice as long, so its
+  benches must cap the step only while cells flip.

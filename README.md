@@ -36,61 +36,62 @@ TEST, INTEG and FIRE with their own cycle plan.
 
 ## Results
 
-Every figure below comes from the `signoff run -j 5` on each of the three configurations that `.ci/run`
-made in a fresh clone with an empty HOME on 2026-12-23 (fixed seeds 1 and 2 for two-sample rows, up to 40
-seeds for the cell-margin, sense-amplifier and comparator-offset rows). The macro's rows are from the
-schematic, with the column's wire estimates placed in farms_core and the sensor slice; the column's own
-row is from its extracted layout. signoff/farms.toml and signoff/farms_sensor.toml ended SIGNOFF OPEN,
-with every miss in `signoff/pending`, and signoff/farms_column.toml ended SIGNOFF PASS (DRC, LVS,
-extraction, its row on the extracted column and its planted layout fault). "open" marks a row that
-stands in `signoff/pending` with its reason.
+Every figure below comes from the `signoff run` on each of the three configurations that `.ci/run`
+made in a fresh clone with an empty HOME on 2026-12-24 (signoff/farms.toml at four jobs, the two block
+configurations beside it at one job each; fixed seeds 1 and 2 for two-sample rows, up to 40 seeds for
+the cell-margin, sense-amplifier and comparator-offset rows). The macro's rows are from the schematic,
+with the column's wire estimates placed in farms_core and the sensor slice; the column's own row is
+from its extracted layout; the sequencer rows are from its RTL in Icarus and its routed layout from the
+OpenROAD flow. signoff/farms.toml and signoff/farms_sensor.toml ended SIGNOFF OPEN, with every miss in
+`signoff/pending`, and signoff/farms_column.toml ended SIGNOFF PASS (DRC, LVS, extraction, its row on the
+extracted column and its planted layout fault). The macro's two planted faults (a SWAP edge one cycle
+late in the sequencer, the comparator's latch pair left uncrossed) were both caught. "open" marks a row
+that stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | selftest_typical | selftest.fails | at most 0 | 0 count | tt | schematic | met |
 | checkerboard | checkerboard.errors | at most 0 | 0 bits | every sample | schematic | met |
 | access_time | read.access_ns | at most 4 | 2.2331 ns | ss_cold sample 1 | schematic | met |
-| sensor_flags_shift | sensor.flag_shift100 | at least 1 | 0 logic | sf_cold sample 1 | schematic | missed, open |
+| sensor_flags_shift | sensor.flag_shift100 | at least 1 | 0 logic | ss_cold sample 1 | schematic | missed, open |
 | sensor_clear_small_shift | sensor.flag_shift20 | at most 0 | 1 logic | tt sample 1 | schematic | missed, open |
-| sensor_trip_difference | sensor.trip_diff_mv | at least 30 | 7.9575 mV | sf_cold sample 2 | schematic | missed, open |
-| rail_droop | sensor.rail_droop_mv | at most 150 | 201.29 mV | sf_cold sample 2 | schematic | missed, open |
-| conveyor_stability | conveyor.phase_margin_deg | at least 45 | 15.424 deg | ff_hot (none at ss_cold and sf_cold) | schematic | missed, open |
-| sensor_startup | startup.settle_ns | at most 150 | 435.25 ns | sf_cold | schematic | missed, open |
-| hold_margin | hold.snm_mv | at least 250 | 557.55 mV | sf_cold sample 2 | schematic | met |
-| read_margin | read_snm.snm_mv | at least 90 | 359.45 mV | tt sample 36 | schematic | met |
-| read_margin_aged | read_snm_aged.snm_mv | at least 90 | 350.31 mV | tt sample 36 | schematic | met (stretch) |
-| power | power.power_mw | at most 0.5 | 0.47911 mW | tt sample 1 | schematic | met |
+| sensor_trip_difference | sensor.trip_diff_mv | at least 30 | 1.6179 mV | ff_hot sample 2 | schematic | missed, open |
+| rail_droop | sensor.rail_droop_mv | at most 150 | 201.40 mV | sf_cold sample 2 | schematic | missed, open |
+| conveyor_stability | conveyor.phase_margin_deg | at least 45 | none (39.6 deg printed at ff_hot, no unity crossing at ss_cold and sf_cold) | - | schematic | not measured, open |
+| sensor_startup | startup.settle_ns | at most 150 | 457.55 ns | sf_cold | schematic | missed, open |
+| hold_margin | hold.snm_mv | at least 250 | 528.08 mV | sf_cold sample 2 | schematic | met |
+| read_margin | read_snm.snm_mv | at least 90 | 339.22 mV | tt sample 36 | schematic | met |
+| read_margin_aged | read_snm_aged.snm_mv | at least 90 | 328.55 mV | tt sample 36 | schematic | met (stretch) |
+| power | power.power_mw | at most 0.5 | 0.47772 mW | tt sample 1 | schematic | met |
 | model_access_agreement | model.access_error_pct | at most 15 | none | - | - | not measured, open |
 | sequencer_bench | logic.failures | at most 0 | 0 count | once | RTL and model, Icarus | met |
 | sequencer_reset | logic.unknown_outputs | at most 0 | 0 count | once | RTL, Icarus | met |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 | 0.1225 ns | slow and fast | routed, OpenROAD | met |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 | 0.1247 ns | slow and fast | routed, OpenROAD | met |
 | sequencer_routed | flow.route_violations | at most 0 | 0 count | once | routed, OpenROAD | met |
-| sensor_trip_point | sensor.trip_point_mv | at least 50, at most 70 | 175.62 mV | sf_cold sample 1 | schematic | missed, open |
+| sensor_trip_point | sensor.trip_point_mv | at least 50, at most 70 | -894.16 mV | ff_hot sample 2 | schematic | missed, open |
 | comparator_decision | comparator.decision_ns | at most 4 | 1.4637 ns | ss_cold sample 2 | schematic | met |
 | comparator_flag | comparator.flag_errors | at most 0 | 0 count | every sample | schematic | met |
 | comparator_kick | comparator.kick_mv | at most 0.15 | 0.02 mV | ff_hot sample 2 | schematic | met |
 | comparator_offset | comparator_offset.offset_mv | at most 1.5 | 1.3628 mV | tt, sigma of 30 samples | schematic | met |
-| mission_replica_rail | mission.rail_rep_mv | at most 10 | 0.00014664 mV | ff_hot | schematic | met |
-| mission_sensor_current | mission.sensor_current_na | at most 10 | 4.0929 nA | ff_hot | schematic | met |
+| mission_replica_rail | mission.rail_rep_mv | at most 10 | 0.00013357 mV | ff_hot | schematic | met |
+| mission_sensor_current | mission.sensor_current_na | at most 10 | 4.093 nA | ff_hot | schematic | met |
 | sense_amp_set | sense_amp.wrong_reads | at most 0 | 0 reads | every sample | schematic | met |
 | column_checkerboard (farms_column) | column.errors | at most 0 | 0 bits | every sample | extracted | met |
-| conveyor_stability (farms_sensor) | conveyor.phase_margin_deg | at least 45 | 15.424 deg | ff_hot (none at ss_cold and sf_cold) | schematic; no layout yet | missed, open |
+| conveyor_stability (farms_sensor) | conveyor.phase_margin_deg | at least 45 | none (as above) | - | schematic; no layout yet | not measured, open |
 
-The five sequencer rows are not from that CI run. They come from `signoff sim signoff/farms.toml logic`
-and `signoff sim signoff/farms.toml flow` on this tree, and their benches run once with no corner. The
-flow's slack is the worst of its slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with 5 %
-derates.
+The flow's slack is the worst of its slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with
+5 % derates.
 
-The array meets its rows at every corner with both seeds, and power is 0.479 mW at tt against 0.5 mW
-(the 0.35 mW aim is not reached, doc/design_notes.rst). The comparator, with its preamplifier, meets all
-of its rows, and the sensor draws 4.1 nA in mission mode at ff_hot. The bias now starts at every
-corner. The self-test at typical passes: FLAG stays clear with fresh cells and is raised with a 100 mV
-shift. The sensor's rows still miss: copy-unit mismatch of the first-cut chains and rails parked above
-the set-point put the trip below 20 mV at tt, ff_hot and fs_hot, and at sf_cold the rail sits about
-150 mV below VDD. The chopped sensor that answers this was built and tried but is not taken in yet
-(signoff/pending, doc/design_notes.rst). The column write charge against shift is in
-doc/sensor_charge.rst and doc/sensor_leakage.rst.
+The array meets its rows at every corner with both seeds on the schematic with the 0.42/0.25 um
+pull-ups, and power is 0.478 mW at tt against 0.5 mW (the 0.35 mW aim is not reached,
+doc/design_notes.rst). The comparator meets all of its rows, and the sensor draws 4.1 nA in mission mode
+at ff_hot. The self-test at typical passes, FLAG clear with fresh cells and raised with a 100 mV shift,
+but the first-cut sensor's fresh margin is only about 2 mV there (doc/design_notes.rst). Its other rows
+still miss at every corner. The class-A chain that replaces its conveyor meets its own targets alone,
+and the sensor around two of them and the replica-bitline timing for the extracted column are in trials
+and not in the product yet (signoff/pending, doc/design_notes.rst). The column write charge against
+shift is in doc/sensor_charge.rst and doc/sensor_leakage.rst.
 
 ## Use
 
