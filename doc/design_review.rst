@@ -138,7 +138,7 @@ schematic.
        node charging, bitline flow and leakage; the spread of s narrowed.
      - The charge split is ``make charge_split`` (doc/sensor_leakage.rst, by hand). ``make sensor_sweep``
        reads the flip of every corner and seed with farms/flip.py; it is built but its record waits for the
-       chopped sensor (sensor_sweep and sensor_plan_chopped in signoff/pending).
+       chopped sensor (sensor_sweep and sensor_class_a in signoff/pending).
    * - C2
      - Droop builds up over consecutive flips and reaches 164 to 193 mV below VDD at ff_hot.
      - serious
@@ -152,7 +152,7 @@ schematic.
      - Four-cycle idle gap with SWAP at the falling edge of its second cycle, steering from one net, dump
        held near the monitored integrator (137-cycle self-test).
      - Sensor bench across the exchange and the sequencer bench. Not built yet: the core has no SWAP pin
-       (sensor_plan_chopped in signoff/pending).
+       (sensor_class_a in signoff/pending).
    * - C4
      - Sized to the ss_cold limit, the integrators end near 1.06 V at fs_hot, past the comparator's
        range, and the comparator rows ran only at ss_cold and sf_cold.
@@ -163,7 +163,7 @@ schematic.
        corners with two seeds, fs_hot included, each at three common modes: the ends of the corner's
        window and its integrator end voltage. ``comparator_offset.offset_mv`` (30 seeds at tt). The end
        voltages are estimates for the present 0.5 pF integrators; the integrators are not resized yet
-       (sensor_plan_chopped).
+       (sensor_class_a).
    * - C5
      - About 450 CPU-minutes with at most seven whole-core runs in memory does not fit the old budget.
      - moderate
@@ -176,13 +176,13 @@ schematic.
      - serious
      - Every chain node in regulation at its loaded level when INTEG rises.
      - The sensor bench prints ``rail_mon_v`` and ``rail_rep_v`` at INTEG rise; the window mean and the
-       decoupling charge are not printed yet (sensor_plan_chopped).
+       decoupling charge are not printed yet (sensor_class_a).
    * - W2
      - The self-test benches start with TEST high, so the FLAG preset, the integrator reset and the
        replica's release are never simulated.
      - serious
      - Benches start in mission mode and raise TEST as the sequence does.
-     - Not built yet: the benches still start with TEST high (sensor_plan_chopped).
+     - Not built yet: the benches still start with TEST high (sensor_class_a).
    * - W3
      - FIRE kicks both integrators by about 45 mV.
      - moderate
