@@ -194,14 +194,14 @@ Sensor
   ideal bench-only conveyor in its place the trip sat at 33 mV, and at 51 mV once a twin of the dump
   follower loaded the replica integrator as the follower loads the monitored one. The chopped sensor
   waits for a conveyor that regulates without parking and refills within a quarter of the gap.
-* **The class-A chain is built alone first.** The chain that the sensor will use twice (a flipped
+* **A first class-A chain was built alone.** A chain that the sensor would use twice (a flipped
   voltage follower on its own node, b from the bias through the pass device, the copy bank behind a
-  second mirror stage) and a conveyor bench that checks its operating point before it measures were
-  built and run at every corner with seeds 1 and 2 by hand (``signoff sim``, schematic). They meet
+  second mirror stage) and a conveyor bench that checked its operating point before it measured were
+  built and run at every corner with seeds 1 and 2 by hand (``signoff sim``, schematic). They met
   45 degrees, 25 ns of refill and 1.2 uA of class-A range everywhere (worst 46.7 degrees at sf_cold
-  seed 1, 24.7 ns at fs_hot seed 2, 2.37 uA), but its port list differs from the first-cut chain's, so
-  both wait for the sensor that is rebuilt around two of them and are not in the product tree yet. The
-  failures met on the way:
+  seed 1, 24.7 ns at fs_hot seed 2, 2.37 uA). Its files did not reach the product tree and were lost;
+  the chain in the tree (farms_chain, next entry) was built again. The failures met on the way to the
+  first one:
 
   * **The first class-A chain fell 70 mV under a 1.2 uA load** (conveyor bench, tt, nominal). The
     chain is a flipped voltage follower on its own node, with a pass-to-diode ratio of 3 and a sink of
@@ -253,6 +253,44 @@ Sensor
     the transient through the 1e12 H loop breaks took 29 s. The sweep now has 31 points and interpolates
     the class-A limit, and the breaks are shorted with ``alter`` before the transient, which then takes
     6.5 s.
+
+* **The class-A chain in the tree (farms_chain).** The chain was built again from the plan's
+  feasibility sizing: a follower of four 2/0.5 um units on the node, its gate on a reference diode from
+  VSET, a pass-gate diode with a sink of bias shares, the pass device, a first copy cascoded by the
+  follower's gate, and a copy bank of 20 um2 units behind an NMOS mirror stage. Its bench
+  (benches/chain.sp) opens the loop between the pass-gate diode and the pass gates and gives the diode
+  side a twin of the gates it lost, checks the operating point, then measures the margin at b alone
+  and at 1.2 uA, the refill from a 6 fC pulse, the class-A range from a DC sweep and the return from
+  about 30 mV above the set-point. The failures met:
+
+  * **Idle margin of 28 degrees with a pass-to-diode ratio of 3** (chain bench, tt, nominal). The loop
+    gain of a flipped follower on a diode is close to the ratio N, so the crossing lies near the node's
+    pole, and the diode, starved to b/N at idle, put the pass-gate pole just above it. With N = 2 the
+    margin was 75.6 degrees at idle and 125 under load, the refill 14.4 ns and the class-A range
+    2.3 uA at tt.
+  * **The transient stalled at its first step** (chain bench, tt and fs_hot, seed 1 and 2): ngspice
+    reported a time step too small in the bias's TEST inverter with the 1e12 H breaks still in. The
+    bench now closes the opened loops with ``alter`` before the transient.
+  * **Samples with a low standing current left class A under the 1.2 uA load** (ss_cold and fs_hot,
+    seed 2, b near 0.56 uA, class-A range 1.06 uA). Seven sink shares instead of five raised b to
+    0.77 to 2.1 uA over the corners and seeds.
+  * **No loop gain at fs_hot, seed 2.** With the reference at half the follower's density the node sat
+    48 mV above VSET, 64 mV below VDD, so the pass device left saturation hot and the loop gain fell
+    below unity. The reference is now one unit at one share, near the follower's density, and the node
+    sits within 13 mV of VSET.
+  * **Idle margin of 37 to 45 degrees on the samples with the highest b** (sf_cold, ss_cold and tt,
+    seed 1, b of 1.6 to 2.0 uA). A lead capacitor from the node to the pass-gate diode (3 x 3 um, then
+    4.5 x 4.5 um) gained only a few degrees. The cause was the reference node: the follower's
+    gate-source capacitance carries the node's swing onto VREF, which the reference's own conductance
+    (about 7 uS) cannot hold near the 20 MHz crossing, and that pole does not move with b. A 10 x 10 um
+    capacitor from VREF to VDD holds it, and the worst margin rose to 91.8 degrees.
+
+  The chain now meets its targets at every corner with seeds 1 and 2 (rows chain_stability,
+  chain_refill and chain_class_a of signoff/farms.toml; hand runs with ``signoff sim``, schematic):
+  at least 91.8 degrees of margin, at most 18.4 ns of refill and at least 2.19 uA of class-A range.
+  Two things stay open for the sensor. The node follows VSET, whose mismatch puts it 77 to 204 mV
+  below VDD against the plan's 80 mV, and the copy bank delivers 63 % of a flip's charge at MAIN 104
+  to 152 ns after the flip, so the guard before the memories hold must outlast it.
 
 * **The sensor around two class-A chains, first trials.** The sensor was then rebuilt around two
   chains in a trial tree (rail and copy steering by SWAP, ZERO exchanging the integrators, current

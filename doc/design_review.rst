@@ -206,9 +206,12 @@ schematic.
      - Class-A chain sized for refill. The bench fails unless each node sits near its regulated level
        and the pass and copy devices carry the load, prints the operating point, and loads the chain
        with b alone and with the largest refill current.
-     - ``conveyor.phase_margin_deg`` (row conveyor_stability). The class-A chain and a bench with the
-       operating-point check are built and measured alone (doc/design_notes.rst, Sensor), but the
-       sensor still uses the first-cut chain, so the row still runs the first-cut bench
+     - ``chain.phase_margin_deg``, ``chain.refill_ns`` and ``chain.class_a_ua`` (rows chain_stability,
+       chain_refill and chain_class_a, every corner, two samples): benches/chain.sp stops before any
+       loop figure unless the node sits within 20 mV below to 60 mV above VSET, falls less than 80 mV
+       under the load, b is at least 0.2 uA, the pass device carries the load and the first copy is
+       within 30 % of the pass current. The sensor still uses the first-cut chain, so
+       ``conveyor.phase_margin_deg`` (row conveyor_stability) still runs the first-cut bench
        (sensor_class_a in signoff/pending).
    * - E2
      - The start-up bench takes each rail's final value from its last sample, so a rail that never
@@ -231,8 +234,8 @@ schematic.
      - serious
      - Class-A chains with time constants set by the bias; the sensor bench prints each node's voltage
        change across the window times its capacitance.
-     - Not built yet (sensor_class_a). The chain alone refills in 6.7 to 24.7 ns over five corners and
-       two seeds (conveyor bench, schematic).
+     - Not built yet (sensor_class_a). The chain alone refills in at most 18.4 ns over five corners and
+       two samples (``chain.refill_ns``, row chain_refill, schematic).
    * - E5
      - With the extracted column the wordline rises in 342 ps at ss_cold, and SAE from the inverter chain
        fires at 6 mV of median split and loses reads.
@@ -272,7 +275,9 @@ schematic.
      - serious
      - The bank moves behind a second mirror stage outside the loop.
      - The class-A chain carries its bank behind a second stage and meets 45 degrees and 25 ns at every
-       corner with two seeds alone (conveyor bench, schematic); not yet in the sensor (sensor_class_a).
+       corner with two samples alone (rows chain_stability and chain_refill, schematic); not yet in the
+       sensor (sensor_class_a). The bank's own delay, 104 to 152 ns to 63 % of a flip's charge
+       (``chain.main_delay_ns``), sets the guard.
    * - F4
      - The main outputs' leftover standing current spreads each integrator's end voltage past the
        comparator's range in about 13 % of seeds at ss_cold.
