@@ -6,7 +6,8 @@ FARMS class-A chain: operating point, loop gain, refill and class-A range
 
 * SUPPLY
 VDD VDD 0 {vdd}
-VTEST TEST 0 {vdd}
+VTEST TESTS 0 {vdd}
+RTEST TESTS TEST 200
 
 * CHAIN LOAD
 * The column of one rail with every wordline high, BL on VSS and BLB on the node, so each cell
@@ -199,17 +200,23 @@ let main_delay_ns = (t63 - 101n)*1e9
 echo "main_charge_fc = $&main_charge_fc"
 echo "main_delay_ns = $&main_delay_ns"
 * CLASS-A RANGE
-* load at which the follower keeps a tenth of its idle current; past the sweep's end the end is printed
-dc ILW2 0 3u 0.2u
+* load at which the follower keeps a tenth of its idle current; 4 uA means past the sweep's end
+dc ILW2 0 4u 0.25u
 let follower = abs(@m.xw2.xfol_1.msky130_fd_pr__pfet_01v8[id])+abs(@m.xw2.xfol_2.msky130_fd_pr__pfet_01v8[id])+abs(@m.xw2.xfol_3.msky130_fd_pr__pfet_01v8[id])+abs(@m.xw2.xfol_4.msky130_fd_pr__pfet_01v8[id])
 let ratio = follower/follower[0]
-meas dc class_a_limit when ratio=0.1 fall=1
-if length(class_a_limit) eq 0
-  echo "class_a_ua = 3"
+let below = ratio lt 0.1
+if vecmax(below) eq 0
+  echo "class_a_ua = 4"
 else
-  let class_a_ua = class_a_limit*1e6
+  let step = vector(length(ratio))
+  let first = vecmin(below*step + (1 - below)*1000)
+  let load = step*0.25u
+  let r1 = ratio[first - 1]
+  let r2 = ratio[first]
+  let l1 = load[first - 1]
+  let l2 = load[first]
+  let class_a_ua = (l1 + (l2 - l1)*(r1 - 0.1)/(r1 - r2))*1e6
   echo "class_a_ua = $&class_a_ua"
 end
-
 .endc
 .end

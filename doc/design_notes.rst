@@ -292,6 +292,28 @@ Sensor
   below VDD against the plan's 80 mV, and the copy bank delivers 63 % of a flip's charge at MAIN 104
   to 152 ns after the flip, so the guard before the memories hold must outlast it.
 
+* **The current memory alone (farms_memory).** The memory that will end each chain's main output is
+  built with its own bench (benches/memory.sp): two 4/2 um NMOS units behind an NMOS cascode on NBIAS,
+  a 10 x 10 um hold capacitor, a sample switch that makes the cascoded pair a diode on its own output,
+  and a preset switch that starts the gate at NBIAS. A long-channel PMOS source at 1.5 and at 4 uA
+  stands for the main output, and after the hold a transmission gate joins it to a source at 0.33 V,
+  then 0.15 and 0.5 V. The failure met:
+
+  * **The bench read a held current that drifted by 3 to 15 % and did not match the device** (memory
+    bench, tt, ss_cold and fs_hot, nominal). The gate, the cascode's source and the output were flat to
+    30 uV over the hold, and the memory device's own drain current was constant to 0.04 %, but the
+    current through the bench's series sources jumped from point to point. Trapezoidal integration
+    rang on the currents into the capacitive nodes. The bench runs with Gear integration, and the drift
+    is now 0.007 to 0.051 % over the five corners and two samples.
+
+  The memory meets its rows memory_hold (drift at most 1 %) and memory_settle (at most 160 ns, the
+  sequencer's 16-cycle guard) at every corner with both samples (hand runs with ``signoff sim``,
+  schematic): drift at most 0.051 % and settling 65 to 136 ns. Two figures it prints stay open for the
+  sensor. The hold edge injects a constant 2.8 to 5.9 % of the sampled current, and the held current
+  moves by 1.5 to 6.8 % between an output at 0.15 and at 0.5 V, because the cascode's source sits near
+  0.11 V and leaves saturation when the output falls below about 0.2 V. The integrators must therefore
+  start from a pedestal above 0.2 V, or the cascode's gate must sit lower.
+
 * **The sensor around two class-A chains, first trials.** The sensor was then rebuilt around two
   chains in a trial tree (rail and copy steering by SWAP, ZERO exchanging the integrators, current
   memories on the main outputs with their controls derived from ZERO and INTEG, trip sinks, the core's

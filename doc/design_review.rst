@@ -283,13 +283,17 @@ schematic.
        comparator's range in about 13 % of seeds at ss_cold.
      - serious
      - Current memories on the main outputs, end voltage sized near 0.39 V at ss_cold.
-     - Not built yet (sensor_class_a).
+     - The memory is built alone and holds within 0.051 % over 2.04 us at every corner with two samples
+       (``memory.drift_pct``, row memory_hold, schematic); not yet in the sensor (sensor_class_a).
    * - G2
      - A memory holds the refill current still flowing when it samples, 13 to 15 mV of flip.
      - serious
      - Zero window, guard long enough for every output to settle within 1 nA; the bench prints each
        output's current at the hold edge.
-     - Not built yet (sensor_class_a). GAP and GUARD are parameters of the sequencer and its bench.
+     - Not built yet (sensor_class_a). GAP and GUARD are parameters of the sequencer and its bench. The
+       memory alone settles within the 16-cycle guard (``memory.settle_ns``, row memory_settle), but
+       the chain's copy bank needs 104 to 152 ns to deliver 63 % of a flip's charge
+       (``chain.main_delay_ns``), so the guard must be set from the bank's settling.
    * - G3
      - A trip-output memory slews too slowly and a second self-test starts from its old voltage.
      - serious
