@@ -403,3 +403,47 @@ Benches
   the capped bench. The sensor and self-test benches still run uncapped.
 * **make plots failed with an import traceback** where matplotlib is not installed. farms/plots.py now
   names the missing package, and the README lists it.
+
+Model
+-----
+
+The model's read access is built from the circuit's own path. SAE comes from the control's delay
+chain, the bitline falls at the cell's read current over its capacitance from the wordline's
+half-supply point until SAE, and the amplifier adds its delay for that split, with bit 0 later by
+the delay of the monitored column's gate. The model bench (``python3 -m farms.model_bench``)
+measures these parameters at each corner on the control and decoder with the core's loads, one bit
+cell, one column with its amplifier and one amplifier pair, then runs the model in Icarus and a
+short whole-core read, and takes both access times as the read bench does. With the fixes below
+the model meets model_access_agreement at every corner (``signoff sim signoff/farms.toml model``,
+2026-12-24, model against the schematic, nominal):
+
+=========  ==============  ==================  =========
+Corner     Model (ns)      Schematic (ns)      Error (%)
+=========  ==============  ==================  =========
+tt         1.411           1.406               0.38
+ss_cold    2.180           2.167               0.60
+ff_hot     1.068           1.064               0.42
+sf_cold    2.020           2.029               0.45
+fs_hot     1.687           1.670               1.05
+=========  ==============  ==================  =========
+
+Each corner took 95 to 124 s of wall time on one thread.
+
+* **The bench's whole-core run ended with non-increasing PWL points.** The run stopped 1 ns after the
+  last clock edge, but the clock source carries points until half a period and an edge after it.
+  The run now stops 6 ns after the last edge.
+* **Bit 0 came out 3.7 % fast at ss_cold** in the first cut (model 2.087 ns, schematic 2.167 ns). The
+  gate's delay was taken from SAE to SAEM in the control run (0.200 ns), and bit 0's split at its own
+  later enable reached the supply, so the amplifier's log law took 0.15 ns off. The gated enable rises
+  faster than SAE, which shortens the amplifier's own delay, and bit 0's amplifier already sees most of
+  the split, which the log law overstates. The gate's delay is now the difference between an amplifier
+  behind the gate and one on SAE in the same sense run, and every bit takes the split at SAE.
+* **The model came out 9.3 % fast at sf_cold** (1.841 ns against 2.029 ns) with the amplifier's
+  figures taken at 0.2 and 0.8 V of split. At sf_cold the cell takes its bitline down at 7.2 V/ns and
+  the split at SAE reaches the supply, where the log law through those two points gave a sense delay
+  of 0.343 ns. A sweep of the amplifier from 0.2 V to the full supply (hand runs of the sense run at
+  tt, ss_cold and sf_cold, schematic) showed the delay flattening instead, 0.525 ns at 0.8 V and
+  0.471 ns at 1.62 V at sf_cold, and the gate adding 50 ps at 0.8 V against 100 ps at the full split,
+  which is what the whole core shows (about 105 ps). The amplifier's figures are now taken at half and
+  at the full supply, the split is capped at the supply, and the gate's delay is taken at the full
+  split.

@@ -2,8 +2,17 @@
 `timescale 1ns / 1ps
 
 module farms_model #(
-    // access
-    parameter real ACCESS_NS = 2.23,        // clock to valid Q (ss_cold, schematic)
+    // access, from the model bench's block runs at ss_cold (schematic)
+    parameter real VDD_V = 1.62,
+    parameter real CLOCK_WLEN_NS = 1.05,    // clock buffer, registers, delay chain and enable gate
+    parameter real WLEN_WL_NS = 0.20,       // row gate and wordline driver into its row
+    parameter real CLOCK_SAE_NS = 1.46,     // clock to SAE, from the delay chain
+    parameter real GATE_NS = 0.14,          // added to bit 0's sense by the monitored column's gate
+    parameter real READ_UA = 97.0,          // cell read current, wordline and bitline at VDD
+    parameter real BITLINE_FF = 22.5,       // bitline with its cells, wire, precharge and amplifier
+    parameter real SENSE_ONE_NS = 0.55,     // SAE to Q rising for a read of 1, bitline down at SAE
+    parameter real SENSE_ZERO_NS = 0.54,    // SAE to Q falling for a read of 0, bitline down at SAE
+    parameter real SENSE_TAU_NS = 0.04,     // sense delay added for each e-fold of less split
     parameter real Q_HOLD_NS = 0.3,         // old Q held after the edge of the next read
 
     // write charge
@@ -118,6 +127,23 @@ module farms_model #(
     real flip_monitored_fc;
     assign flip_monitored_fc = FLIP_FC * (1.0 - FALL_PER_100MV * SHIFT_MV / 100.0);
 
+    // The bitline falls at the cell current over its capacitance (uA over fF is V/ns) from the
+    // wordline's half-supply point until SAE, and the amplifiers slow by SENSE_TAU_NS for each
+    // e-fold that this split falls short of the full supply. Bit 0 senses behind the monitored
+    // column's gate, GATE_NS later.
+    localparam real WORDLINE_NS = CLOCK_WLEN_NS + WLEN_WL_NS;
+    localparam real SLEW_V_PER_NS = READ_UA / BITLINE_FF;
+    localparam real SPLIT_V = SLEW_V_PER_NS * (CLOCK_SAE_NS - WORDLINE_NS) > VDD_V ? VDD_V
+                              : SLEW_V_PER_NS * (CLOCK_SAE_NS - WORDLINE_NS);
+
+    // clock to Q of one bit, or a negative time for a read that is lost
+    function automatic real access_ns(input int bit_index, input logic value);
+        if (SPLIT_V <= 0.0)
+            return -1.0;
+        return CLOCK_SAE_NS + (bit_index == 0 ? GATE_NS : 0.0) + (value ? SENSE_ONE_NS : SENSE_ZERO_NS)
+               + SENSE_TAU_NS * $ln(VDD_V / SPLIT_V);
+    endfunction
+
     always @(posedge CLK) begin
         advance();
         if (CEN && WE) begin
@@ -130,7 +156,9 @@ module farms_model #(
         end else if (CEN && !WE) begin
             word_read = memory[A] & ~stuck_mask[A] | stuck_value[A] & stuck_mask[A];
             Q <= #(Q_HOLD_NS) 'x;
-            Q <= #(ACCESS_NS) word_read;
+            for (int b = 0; b < 16; b++)
+                if (access_ns(b, word_read[b]) > 0.0)
+                    Q[b] <= #(access_ns(b, word_read[b])) word_read[b];
         end
     end
 
