@@ -33,6 +33,7 @@ module farms_model_access_tb;
     // edge before their cycle, as the benches' sources do.
     string plan_path;
     int plan_file, count, cycles;
+    logic ended = 0;
     logic enable, write;
     logic [3:0] word;
     logic [15:0] data;
@@ -49,19 +50,21 @@ module farms_model_access_tb;
         end
         cycles = 0;
         #(FIRST_EDGE_NS - PERIOD_NS / 2);
-        while (!$feof(plan_file)) begin
+        // Icarus 12 has no break, so a flag ends the loop.
+        while (!ended && !$feof(plan_file)) begin
             count = $fscanf(plan_file, "%h %h %h %h\n", enable, write, word, data);
             if (count != 4) begin
                 if (!$feof(plan_file)) $display("error: unreadable plan line %0d", cycles + 1);
-                break;
+                ended = 1;
+            end else begin
+                CEN = enable;
+                WE = write;
+                A = word;
+                D = data;
+                #(PERIOD_NS / 2) CLK = 1;
+                #(PERIOD_NS / 2) CLK = 0;
+                cycles++;
             end
-            CEN = enable;
-            WE = write;
-            A = word;
-            D = data;
-            #(PERIOD_NS / 2) CLK = 1;
-            #(PERIOD_NS / 2) CLK = 0;
-            cycles++;
         end
         $fclose(plan_file);
         #(PERIOD_NS / 2);

@@ -447,3 +447,6 @@ Each corner took 95 to 124 s of wall time on one thread.
   which is what the whole core shows (about 105 ps). The amplifier's figures are now taken at half and
   at the full supply, the split is capped at the supply, and the gate's delay is taken at the full
   split.
+* **Icarus 12 refused the access testbench** (``sorry: break statements not supported``), which
+  Icarus 13 had compiled. The plan loop now ends on a flag, and the bench gives the same access times
+  with either version (ff_hot, 1.068 ns).

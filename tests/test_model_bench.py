@@ -129,3 +129,23 @@ def test_sense_waves_leave_the_split_at_sae_half(slew):
         assert numpy.interp(middle, *points(sae)) == pytest.approx(vdd / 2)
         difference = levels["bl"] - levels["blb"] if one else levels["blb"] - levels["bl"]
         assert difference == pytest.approx(split)
+
+
+# MODEL IN ICARUS
+
+FIGURES = {"vdd_v": 1.8, "clock_wlen_ns": 0.7, "wlen_wl_ns": 0.1, "clock_sae_ns": 0.95, "gate_ns": 0.1, "read_ua": 100.0,
+           "bitline_ff": 25.0, "sense_one_ns": 0.35, "sense_zero_ns": 0.36, "sense_tau_ns": 0.05}
+
+
+def test_model_access_follows_its_equations(tmp_path, monkeypatch):
+    monkeypatch.setenv("FARMS_RUN", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    # 4 V/ns for 0.15 ns leaves 0.6 V at SAE, and bit 0 reads 0 behind its gate
+    expected = 0.95 + 0.1 + 0.36 + 0.05 * math.log(1.8 / 0.6)
+    assert model_bench.model_access(FIGURES, 1.8) == pytest.approx(expected, abs=1.5e-3)
+
+
+def test_model_read_before_the_wordline_is_lost(tmp_path, monkeypatch):
+    monkeypatch.setenv("FARMS_RUN", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert math.isinf(model_bench.model_access(dict(FIGURES, clock_sae_ns=0.75), 1.8))
