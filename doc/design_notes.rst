@@ -427,7 +427,7 @@ sf_cold    2.020           2.029               0.45
 fs_hot     1.687           1.670               1.05
 =========  ==============  ==================  =========
 
-Each corner took 95 to 124 s of wall time on one thread.
+Each corner took 95 to 130 s of wall time on one thread, on a machine shared with other runs.
 
 * **The bench's whole-core run ended with non-increasing PWL points.** The run stopped 1 ns after the
   last clock edge, but the clock source carries points until half a period and an edge after it.
