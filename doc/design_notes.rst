@@ -292,6 +292,16 @@ Sensor
   below VDD against the plan's 80 mV, and the copy bank delivers 63 % of a flip's charge at MAIN 104
   to 152 ns after the flip, so the guard before the memories hold must outlast it.
 
+  * **Two attempts on the set-point spread, not kept** (chain bench, five corners, seeds 1 and 2). The
+    chains' reference legs draw their current from VSET, which the bias feeds with about 2 uA, so VSET
+    sags with each leg's share and with its mismatch. Four parallel copies of every set-point device in
+    farms_sensor_bias (same densities, so the same nominal VSET) narrowed VSET at tt from 109 to 177 mV
+    below VDD to 76 to 122 mV, but the node then sat only 51 mV below VDD at ss_cold on seed 2, where the
+    pass device left saturation and the loop gain fell below unity. A reference at three shares moved
+    each node 30 to 50 mV under VSET, but loaded VSET again, and the nodes spread from 98 to 211 mV
+    below VDD. Both were taken back. The next candidate is a buffer between VSET and the chains'
+    reference legs.
+
 * **The current memory alone (farms_memory).** The memory that will end each chain's main output is
   built with its own bench (benches/memory.sp): two 4/2 um NMOS units behind an NMOS cascode on NBIAS,
   a 10 x 10 um hold capacitor, a sample switch that makes the cascoded pair a diode on its own output,
