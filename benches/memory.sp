@@ -36,8 +36,8 @@ XSL OUTL REFL VDD main_source
 XSH OUTH REFH VDD main_source
 
 * MEMORIES
-XML MEML SAMPLE PRESET NBIAS 0 farms_memory
-XMH MEMH SAMPLE PRESET NBIAS 0 farms_memory
+XML MEML SAMPLE PRESET NBIAS VDD 0 farms_memory
+XMH MEMH SAMPLE PRESET NBIAS VDD 0 farms_memory
 VHL OUTL MEML 0
 VHH OUTH MEMH 0
 

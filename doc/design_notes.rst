@@ -304,8 +304,8 @@ Sensor
 
 * **The current memory alone (farms_memory).** The memory that will end each chain's main output is
   built with its own bench (benches/memory.sp): two 4/2 um NMOS units behind an NMOS cascode on NBIAS,
-  a 10 x 10 um hold capacitor, a sample switch that makes the cascoded pair a diode on its own output,
-  and a preset switch that starts the gate at NBIAS. A long-channel PMOS source at 1.5 and at 4 uA
+  a 10 x 10 um hold capacitor, a sample switch that makes the cascoded pair a diode on its own output
+  (with a half-size dummy on the gate), and a preset switch that starts the gate at NBIAS. A long-channel PMOS source at 1.5 and at 4 uA
   stands for the main output, and after the hold a transmission gate joins it to a source at 0.33 V,
   then 0.15 and 0.5 V. The failure met:
 
@@ -316,11 +316,19 @@ Sensor
     rang on the currents into the capacitive nodes. The bench runs with Gear integration, and the drift
     is now 0.007 to 0.051 % over the five corners and two samples.
 
+  * **The hold edge injected 2.8 to 5.9 % of the sampled current** (memory bench, five corners, seeds 1
+    and 2), a constant that the memories would leave in both integrators' common mode. A 0.84/0.15 um
+    sample switch with a half-size dummy on the gate, clocked by the inverted SAMPLE, brought it to 0.66
+    to 2.8 %, and the drift rose from at most 0.051 to at most 0.112 % with the shorter switch.
+  * **Without the cascode the held current moved by 13 to 19 %** between an output at 0.15 and 0.5 V
+    (4/4 um units on the output, tt, ss_cold and fs_hot), against 1.5 to 7.0 % with it. The cascode
+    stays.
+
   The memory meets its rows memory_hold (drift at most 1 %) and memory_settle (at most 160 ns, the
   sequencer's 16-cycle guard) at every corner with both samples (hand runs with ``signoff sim``,
-  schematic): drift at most 0.051 % and settling 65 to 136 ns. Two figures it prints stay open for the
-  sensor. The hold edge injects a constant 2.8 to 5.9 % of the sampled current, and the held current
-  moves by 1.5 to 6.8 % between an output at 0.15 and at 0.5 V, because the cascode's source sits near
+  schematic): drift at most 0.112 % and settling 63 to 137 ns. Two figures it prints stay open for the
+  sensor. The hold edge still injects 0.66 to 2.8 % of the sampled current, and the held current moves
+  by 1.5 to 7.0 % between an output at 0.15 and at 0.5 V, because the cascode's source sits near
   0.11 V and leaves saturation when the output falls below about 0.2 V. The integrators must therefore
   start from a pedestal above 0.2 V, or the cascode's gate must sit lower.
 

@@ -283,7 +283,7 @@ schematic.
        comparator's range in about 13 % of seeds at ss_cold.
      - serious
      - Current memories on the main outputs, end voltage sized near 0.39 V at ss_cold.
-     - The memory is built alone and holds within 0.051 % over 2.04 us at every corner with two samples
+     - The memory is built alone and holds within 0.112 % over 2.04 us at every corner with two samples
        (``memory.drift_pct``, row memory_hold, schematic); not yet in the sensor (sensor_class_a).
    * - G2
      - A memory holds the refill current still flowing when it samples, 13 to 15 mV of flip.
