@@ -10,7 +10,7 @@ RUN ?= /tmp/farms-runs
 JOBS ?= 4
 BLOCK_JOBS ?= 1
 
-.PHONY: check test signoff selftest charge_split plots layout extract sensor_seeds sensor_sweep bist flow
+.PHONY: check test signoff selftest charge_split plots layout extract sensor_seeds sensor_floor sensor_sweep bist flow
 
 # main job: whole-macro self-test at typical
 selftest:
@@ -79,6 +79,11 @@ SHIFTS ?= 0,25,50,75,100,125,150
 sensor_seeds: JOBS = 6
 sensor_seeds:
 	$(PYTHON) -m farms.records seeds --seeds $(SEEDS) --jobs $(JOBS) --run $(RUN)/sensor_seeds --out doc/sensor_seeds.rst
+
+# held-rail cell floor alone over mismatch seeds at tt, 20 and 100 mV
+sensor_floor: JOBS = 6
+sensor_floor:
+	$(PYTHON) -m farms.records floor --seeds $(SEEDS) --jobs $(JOBS) --run $(RUN)/sensor_floor --out doc/sensor_floor.rst
 
 # flip point against shift at every corner with both sign-off seeds, margins in sigma from sensor_seeds
 sensor_sweep: JOBS = 6

@@ -35,6 +35,7 @@ CELL_TERMS = ("cell mismatch, pull-ups", "cell mismatch, access and pull-down de
 
 SEED_COLUMNS = ("seed", "shift", "difference_mv", "flag", "read_errors", "monitored_fc", "replica_fc")
 SWEEP_COLUMNS = ("corner", "seed", "shift", "difference_mv", "flag", "read_errors")
+FLOOR_COLUMNS = ("seed", "shift", "monitored_fc", "replica_fc")
 
 
 class RecordError(ValueError):
@@ -259,6 +260,30 @@ def reduce_seeds(rows, seeds, shifts=SEED_SHIFTS):
     return result
 
 
+def reduce_floor(rows, seeds, shifts=SEED_SHIFTS):
+    """Sigma of the monitored-to-replica charge ratio at each shift, and in mV of equivalent shift."""
+    small, large = shifts
+    table = by_seed(rows, seeds, shifts)
+    for row in table.values():
+        if row["replica_fc"] <= 0:
+            raise RecordError(f"seed {row['seed']} at {row['shift']} mV has no replica charge")
+        row["ratio"] = row["monitored_fc"] / row["replica_fc"]
+    values = {shift: [table[seed, shift]["ratio"] for seed in seeds] for shift in shifts}
+    change = float(numpy.mean(numpy.subtract(values[large], values[small]))) / (large - small)
+    ratio = {shift: {"mean": float(numpy.mean(values[shift])), "sigma": sigma(values[shift]), "change": change,
+                     "equivalent": equivalent(sigma(values[shift]), change)} for shift in shifts}
+    return {"seeds": list(seeds), "ratio": ratio, "table": table}
+
+
+def floor_summary(result):
+    lines = []
+    for shift, figures in result["ratio"].items():
+        lines.append(f"ratio_sigma{shift} = {figures['sigma']:.6g}")
+        lines.append(f"ratio_sigma{shift}_equivalent_mv = {figures['equivalent']:.6g}")
+    lines.append(f"seeds = {len(result['seeds'])}")
+    return "\n".join(lines) + "\n"
+
+
 def summary_text(result):
     lines = []
     for quantity, name in (("ratio", "ratio"), ("difference_mv", "input")):
@@ -375,6 +400,33 @@ def seeds_page(result, run):
         per_seed, ""])
 
 
+def floor_page(result, run):
+    small, large = SEED_SHIFTS
+    count = len(result["seeds"])
+    budget = budget_sigma(CELL_TERMS)
+    rows = [[shift, f"{figures['mean']:.5f}", f"{figures['sigma']:.6f}", f"{figures['change']:.7f}",
+             f"{figures['equivalent']:.1f}", f"{budget:.1f}"] for shift, figures in result["ratio"].items()]
+    summary = rst_table(["Shift (mV)", "Mean ratio", "Sigma", "Change per mV", "Equivalent (mV)", "Budget (mV)"], rows)
+    table = result["table"]
+    per_seed = rst_table(
+        ["Seed", f"Monitored {small} (fC)", f"Replica {small} (fC)", f"Ratio {small}", f"Monitored {large} (fC)",
+         f"Replica {large} (fC)", f"Ratio {large}"],
+        [[seed, f"{table[seed, small]['monitored_fc']:.3f}", f"{table[seed, small]['replica_fc']:.3f}",
+          f"{table[seed, small]['ratio']:.5f}", f"{table[seed, large]['monitored_fc']:.3f}",
+          f"{table[seed, large]['replica_fc']:.3f}", f"{table[seed, large]['ratio']:.5f}"] for seed in result["seeds"]])
+    return "\n".join([
+        first_line("sensor_floor", run), "",
+        "Cell floor over seeds", "=====================", "",
+        paragraph(
+            f"The sensor slice without its sensor ran the self-test's window at tt over {count} mismatch seeds, with a",
+            f"{small} and a {large} mV shift on the monitored pull-ups and both rails held at VDD - 90 mV by bench sources",
+            "(schematic, step capped at 50 ps while cells flip). The figure is the ratio of the monitored to the",
+            "replica rail's charge over the window. Its sigma is converted to equivalent shift through the mean change",
+            f"of the ratio from {small} to {large} mV, divided by {large - small} mV, and set against the plan's two cell",
+            f"terms ({budget:.1f} mV together). It is the floor under any replica comparison: no sensor can do better."), "",
+        summary, "", per_seed, ""])
+
+
 def sweep_page(curves, shifts, sigmas, summary_path, run):
     rows = []
     for curve in curves:
@@ -454,6 +506,31 @@ def seeds_target(options):
     return 0
 
 
+def floor_target(options):
+    run = Path(options.run)
+    seeds = list(range(1, options.seeds + 1))
+    record = run / "record.txt"
+    if not options.records:
+        jobs = [Job(run / f"seed{seed:02d}" / f"held{shift}", "held", shift, "tt", seed) for seed in seeds for shift in SEED_SHIFTS]
+        run_all(jobs, options.jobs)
+        rows = []
+        for job in jobs:
+            figures = job_figures(job)
+            missing = [column for column in ("monitored_fc", "replica_fc") if column not in figures]
+            if missing:
+                raise RecordError(f"{job.name} printed no {', '.join(missing)}")
+            rows.append({"seed": job.seed, "shift": job.shift, **{column: figures[column] for column in ("monitored_fc", "replica_fc")}})
+        write_record(record, FLOOR_COLUMNS, rows)
+    else:
+        record = Path(options.records)
+    result = reduce_floor(read_record(record, FLOOR_COLUMNS), seeds)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "summary.txt").write_text(floor_summary(result))
+    Path(options.out).write_text(floor_page(result, run if not options.records else record))
+    print(f"wrote {options.out} and {run / 'summary.txt'}")
+    return 0
+
+
 def sweep_target(options):
     run = Path(options.run)
     shifts = sorted({int(word) for word in options.shifts.split(",") if word.strip()})
@@ -504,13 +581,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     seeds = commands.add_parser("seeds", help="the slice and the held-rail floor over mismatch seeds at tt")
     seeds.add_argument("--seeds", type=int, default=40)
+    floor = commands.add_parser("floor", help="the held-rail cell floor alone over mismatch seeds at tt")
+    floor.add_argument("--seeds", type=int, default=40)
     sweep = commands.add_parser("sweep", help="the slice over shifts, corners and seeds")
     sweep.add_argument("--corners", nargs="+", default=CORNERS)
     sweep.add_argument("--shifts", default=",".join(map(str, SWEEP_SHIFTS)), help="mV, comma separated")
     sweep.add_argument("--seeds", default=",".join(map(str, SWEEP_SEEDS)), help="comma separated")
     sweep.add_argument("--sigma", required=True, help="summary.txt of sensor_seeds")
     sweep.add_argument("--plot", help="PNG of the flip points")
-    for command in (seeds, sweep):
+    for command in (seeds, floor, sweep):
         command.add_argument("--run", required=True, help="folder of the runs")
         command.add_argument("--jobs", type=int, default=6, help="runs at once")
         command.add_argument("--out", required=True, help="reStructuredText table")
@@ -524,10 +603,10 @@ def main(argv=None):
             for name, value in one(options.kind, options.shift).items():
                 print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
             return 0
-        if options.command == "seeds":
+        if options.command in ("seeds", "floor"):
             if options.seeds < 2:
                 raise RecordError("a sigma needs at least two seeds")
-            return seeds_target(options)
+            return seeds_target(options) if options.command == "seeds" else floor_target(options)
         return sweep_target(options)
     except (sim.SimulationError, subprocess.CalledProcessError, ValueError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

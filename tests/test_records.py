@@ -260,3 +260,54 @@ def test_zero_shift_has_the_netlist_of_the_others(tmp_path):
     shifted = core_bench.slice_top(0.02, tmp_path / "shifted")
     assert "farms_column_aged" in zero
     assert zero == shifted.replace(" DC 0.02\n", " DC 0\n")
+
+
+# CELL FLOOR
+
+def floor_case(name="floor.txt"):
+    return read_record(CASES / name, records.FLOOR_COLUMNS)
+
+
+def test_floor_sigma_and_equivalent_shift():
+    result = records.reduce_floor(floor_case(), [1, 2, 3])
+    ratio = result["ratio"]
+    assert ratio[20]["mean"] == pytest.approx(1.02)
+    assert ratio[20]["sigma"] == pytest.approx(0.02)
+    assert ratio[100]["mean"] == pytest.approx(0.92)
+    # the ratio falls by 0.1 over 80 mV, so a sigma of 0.02 is 16 mV of shift
+    assert ratio[20]["change"] == pytest.approx(-0.1 / 80)
+    assert ratio[100]["equivalent"] == pytest.approx(16.0)
+    summary = records.floor_summary(result)
+    assert "ratio_sigma20_equivalent_mv = 16" in summary
+    assert "seeds = 3" in summary
+
+
+def test_floor_equivalent_follows_the_slope():
+    # halving every shifted charge's fall doubles the equivalent shift
+    rows = floor_case()
+    for row in rows:
+        if row["shift"] == 100:
+            row["monitored_fc"] += 5.0
+    result = records.reduce_floor(rows, [1, 2, 3])
+    assert result["ratio"][20]["equivalent"] == pytest.approx(32.0)
+
+
+def test_floor_missing_shift_fails():
+    with pytest.raises(RecordError, match="lacks the 100 mV run"):
+        records.reduce_floor(floor_case("floor_missing_shift.txt"), [1, 2])
+
+
+def test_floor_garbled_record_fails():
+    with pytest.raises(RecordError, match="ninety"):
+        floor_case("floor_garbled.txt")
+
+
+def test_floor_page_from_a_record(tmp_path):
+    out = tmp_path / "floor.rst"
+    code = records.main(["floor", "--seeds", "3", "--run", str(tmp_path / "run"), "--out", str(out),
+                         "--records", str(CASES / "floor.txt")])
+    assert code == 0
+    page = out.read_text()
+    assert "Cell floor over seeds" in page
+    assert "16.0" in page
+    assert (tmp_path / "run/summary.txt").read_text().startswith("ratio_sigma20 = 0.02")
