@@ -10,7 +10,7 @@ RUN ?= /tmp/farms-runs
 JOBS ?= 4
 BLOCK_JOBS ?= 1
 
-.PHONY: check test signoff selftest charge_split plots layout extract sensor_seeds sensor_sweep bist flow
+.PHONY: check test signoff selftest charge_split plots layout extract sensor_seeds sensor_sweep bist flow crossings
 
 # main job: whole-macro self-test at typical
 selftest:
@@ -85,3 +85,9 @@ sensor_sweep: JOBS = 6
 sensor_sweep:
 	$(PYTHON) -m farms.records sweep --corners $(CORNERS) --shifts $(SHIFTS) --jobs $(JOBS) --run $(RUN)/sensor_sweep \
 	  --sigma $(RUN)/sensor_seeds/summary.txt --out doc/sensor_sweep.rst --plot doc/sensor_sweep.png
+
+# CROSSINGS
+# shortest bench of each block once at every crossing, three runs at once, then doc/crossings.rst;
+# it ends non-zero while any entry is missed or failed
+crossings:
+	$(PYTHON) -m farms.crossings run --jobs 3 --run $(RUN)/crossings --out doc/crossings.rst

@@ -441,3 +441,12 @@ Benches
   the capped bench. The sensor and self-test benches still run uncapped.
 * **make plots failed with an import traceback** where matplotlib is not installed. farms/plots.py now
   names the missing package, and the README lists it.
+
+Crossings
+---------
+
+* **A failed deck lost the figures it had printed.** The first ``make crossings`` run kept the ngspice
+  log of a plain deck out of the record when the run ended in an error, so the chain bench, which fails
+  at its last measure at 1.98 V, showed no phase margin or refill time at all. The runner now keeps the
+  log in every case. The run still counts as failed, and doc/crossings.rst lists the figures printed
+  before the error beside it.
