@@ -495,7 +495,7 @@ short whole-core read, and takes both access times as the read bench does. With 
 the model meets model_access_agreement at every corner (``signoff sim signoff/farms.toml model``,
 2026-12-24, model against the schematic, nominal):
 
-=========  ==============  ==================  =========
+=========  ==============  ==================  ==
 Corner     Model (ns)      Schematic (ns)      Error (%)
 =========  ==============  ==================  =========
 tt         1.411           1.406               0.38
@@ -528,3 +528,12 @@ Each corner took 95 to 130 s of wall time on one thread, on a machine shared wit
 * **Icarus 12 refused the access testbench** (``sorry: break statements not supported``), which
   Icarus 13 had compiled. The plan loop now ends on a flag, and the bench gives the same access times
   with either version (ff_hot, 1.068 ns).
+=======
+Crossings
+---------
+
+* **A failed deck lost the figures it had printed.** The first ``make crossings`` run kept the ngspice
+  log of a plain deck out of the record when the run ended in an error, so the chain bench, which fails
+  at its last measure at 1.98 V, showed no phase margin or refill time at all. The runner now keeps the
+  log in every case. The run still counts as failed, and doc/crossings.rst lists the figures printed
+  before the error beside it.
