@@ -61,13 +61,27 @@ ILW2 NW2 0 {iwrite}
 IPW2 NW2 0 pwl(0 0 100n 0 100.1n 6u 100.9n 6u 101n 0)
 .param iwrite=1.2u
 
+* START-UP
+* A third bias and two chains in mission mode until TEST rises at 20 ns.
+VTESTU TESTUS 0 pwl(0 0 20n 0 20.2n {vdd})
+RTESTU TESTUS TESTU 200
+XBIASU TESTU BOOSTU BLEEDU NBU PBU VSETU VDD 0 farms_sensor_bias
+XU1 TESTU BOOSTU NBU VSETU NU1 PU1 PU1 MU1 TU1 VDD 0 farms_chain
+XU2 TESTU BOOSTU NBU VSETU NU2 PU2 PU2 MU2 TU2 VDD 0 farms_chain
+XLU1 NU1 VDD 0 chain_load
+XLU2 NU2 VDD 0 chain_load
+VMU1 MU1 0 0.2
+VTU1 TU1 0 0.2
+VMU2 MU2 0 0.2
+VTU2 TU2 0 0.2
+
 .option itl1=500
 .control
 set num_threads=1
 save v(vdd) v(ni1) v(nw1) v(ni2) v(nw2) v(vseti) v(vsetw) v(xi1.pg) v(xi1.pgate) v(xw1.pg) v(xw1.pgate) v(mi2) v(mw2)
 save @m.xi1.xch.xfol_1.msky130_fd_pr__pfet_01v8[id] @m.xi1.xch.xfol_2.msky130_fd_pr__pfet_01v8[id] @m.xi1.xch.xfol_3.msky130_fd_pr__pfet_01v8[id] @m.xi1.xch.xfol_4.msky130_fd_pr__pfet_01v8[id] @m.xi1.xch.xpass_1.msky130_fd_pr__pfet_01v8[id] @m.xi1.xch.xpass_2.msky130_fd_pr__pfet_01v8[id] @m.xi1.xch.xcp_1.msky130_fd_pr__pfet_01v8[id] @m.xi1.xch.xcp_2.msky130_fd_pr__pfet_01v8[id]
 save @m.xw1.xch.xfol_1.msky130_fd_pr__pfet_01v8[id] @m.xw1.xch.xfol_2.msky130_fd_pr__pfet_01v8[id] @m.xw1.xch.xfol_3.msky130_fd_pr__pfet_01v8[id] @m.xw1.xch.xfol_4.msky130_fd_pr__pfet_01v8[id] @m.xw1.xch.xpass_1.msky130_fd_pr__pfet_01v8[id] @m.xw1.xch.xpass_2.msky130_fd_pr__pfet_01v8[id] @m.xw1.xch.xcp_1.msky130_fd_pr__pfet_01v8[id] @m.xw1.xch.xcp_2.msky130_fd_pr__pfet_01v8[id]
-save i(vmi2) i(vmw2) i(vti2) @m.xw2.xfol_1.msky130_fd_pr__pfet_01v8[id] @m.xw2.xfol_2.msky130_fd_pr__pfet_01v8[id] @m.xw2.xfol_3.msky130_fd_pr__pfet_01v8[id] @m.xw2.xfol_4.msky130_fd_pr__pfet_01v8[id]
+save v(nu1) v(nu2) v(vsetu) i(vmi2) i(vmw2) i(vti2) @m.xw2.xfol_1.msky130_fd_pr__pfet_01v8[id] @m.xw2.xfol_2.msky130_fd_pr__pfet_01v8[id] @m.xw2.xfol_3.msky130_fd_pr__pfet_01v8[id] @m.xw2.xfol_4.msky130_fd_pr__pfet_01v8[id]
 op
 
 * OPERATING POINT
@@ -185,6 +199,35 @@ let rise_mv = (vmaxr - v0i)*1000
 let return_ns = (tback - 381n)*1e9
 echo "return_rise_mv = $&rise_mv"
 echo "return_ns = $&return_ns"
+
+* START-UP FROM TEST
+* Each node is judged against the level of the run's last 100 ns, which must be flat within 2 mV and
+* within 40 mV of VSET, and settles when it stays within 5 mV of that level. A node that fails either
+* test gets the run's length.
+let worst_start = 0
+meas tran vset_final avg v(vsetu) from=380n to=480n
+foreach node nu1 nu2
+  meas tran final avg v($node) from=380n to=480n
+  meas tran early_tail find v($node) at=380n
+  meas tran late_tail find v($node) at=480n
+  let away = abs(v($node) - final) gt 5m
+  let start_ns = (vecmax(time*away) - 20n)*1e9
+  if abs(late_tail - early_tail) gt 2m
+    echo "start-up: $node still moves by more than 2 mV over the last 100 ns"
+    let start_ns = 460
+  end
+  if abs(final - vset_final) gt 40m
+    echo "start-up: $node ends more than 40 mV from VSET"
+    let start_ns = 460
+  end
+  meas tran dip min v($node) from=20n to=480n
+  let dip_mv = (vset_final - dip)*1000
+  echo "$node: lowest $&dip_mv mV under VSET"
+  if start_ns gt worst_start
+    let worst_start = start_ns
+  end
+end
+echo "startup_ns = $&worst_start"
 
 * MAIN COPY
 * charge of the 6 fC pulse that MAIN delivers, and the time after the pulse to 63 % of it

@@ -292,6 +292,17 @@ Sensor
   below VDD against the plan's 80 mV, and the copy bank delivers 63 % of a flip's charge at MAIN 104
   to 152 ns after the flip, so the guard before the memories hold must outlast it.
 
+  * **The chain does not start from mission mode** (chain bench's start-up part, a bias and two chains
+    with TEST rising at 20 ns, five corners, seeds 1 and 2). The first start-up check took each node's
+    last 100 ns as its level and reported 126 to 188 ns, but the nodes had stayed at VDD: in mission
+    mode VREF is held at VDD, and after the 80 ns boost it still sat above its level, so the follower
+    stayed off and only the reference's own sink, 0.16 to 0.27 uA on about 0.3 pF, brought VREF down
+    at about 0.5 V/us. The bench now also requires each node to end within 40 mV of VSET on a flat tail,
+    and gives the run's 460 ns otherwise, which it does at every corner. A boost of sixteen bias units
+    onto a one-unit clamp took VREF to 0.17 V at ss_cold, so the reference diode then drew VSET down to
+    1.35 V, which recovered only over 300 ns through the bias's own 2 uA; tt seed 1 settled in 169 ns
+    and fs_hot seed 1 in 255 ns, the others not within the run. It was taken back. VREF must land near
+    its level without loading VSET, which the set-point buffer above would also give.
   * **Two attempts on the set-point spread, not kept** (chain bench, five corners, seeds 1 and 2). The
     chains' reference legs draw their current from VSET, which the bias feeds with about 2 uA, so VSET
     sags with each leg's share and with its mismatch. Four parallel copies of every set-point device in
@@ -479,6 +490,12 @@ Benches
   ``make charge_split`` caps the step at 50 ps, which agrees with 20 ps within 0.02 %
   (doc/sensor_leakage.rst), and has replaced ``make charge``, so doc/sensor_charge.rst now comes from
   the capped bench. The sensor and self-test benches still run uncapped.
+* **The cell floor is twice the plan's cell budget** (``make sensor_floor``, 40 seeds at tt, schematic,
+  both rails held at VDD - 90 mV, doc/sensor_floor.rst). The sigma of the monitored-to-replica charge
+  ratio is 0.0170 at 20 mV and 0.0169 at 100 mV, 17.7 and 17.6 mV of equivalent shift, against
+  8.5 mV for the two cell terms of the budget. A flip centred at 60 mV is then 2.3 sigma from each
+  row on the cells alone. No sensor design removes this term; it needs the plan's budget revised,
+  or a comparison that averages more cells.
 * **make plots failed with an import traceback** where matplotlib is not installed. farms/plots.py now
   names the missing package, and the README lists it.
 
