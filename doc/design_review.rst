@@ -219,8 +219,11 @@ schematic.
      - serious
      - Settling judged against each rail's regulated level, with a flat tail, and a rail still moving at
        the end fails.
-     - ``startup.settle_ns`` (row sensor_startup). Not built yet: the bench is rebuilt with the class-A
-       sensor (sensor_class_a).
+     - ``startup.settle_ns`` (row sensor_startup). Not built yet for the sensor: its bench is rebuilt
+       with the class-A sensor (sensor_class_a). The chain bench's start-up part already judges each
+       node against VSET on a flat tail and gives the run's 460 ns otherwise (``chain.startup_ns``,
+       printed, no row), and shows that the class-A chain does not start from mission mode yet
+       (doc/design_notes.rst).
    * - E3
      - The access time never timed word 0, because its only read was the first of the run.
      - moderate
