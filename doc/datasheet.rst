@@ -7,8 +7,10 @@ built-in current sensor compares the write charge of the monitored column (bit 0
 column, whose cell rail is unpowered in mission mode so that its pull-ups never age. FLAG is asserted when
 the monitored pull-ups have weakened by more than the trip point.
 
-Every figure below says where it comes from. Until the column and the sensor are drawn, every figure is
-from the schematic with estimated wire loads.
+Every figure below says where it comes from. The column is drawn, but the macro's figures are from its
+schematic with estimated wire loads. With the extracted column the reads fail at ss_cold and at
+ff 1.98 V -40 C, and power at tt is 0.571 mW against 0.5 mW (power bench trials on the extracted column,
+doc/design_notes.rst).
 
 Plots
 -----

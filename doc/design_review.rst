@@ -248,8 +248,9 @@ schematic.
      - ``read.split_mv`` with ``read.access_ns``, ``checkerboard.errors`` and ``sense_amp.wrong_reads``.
        In trials with the extracted column every bit reads right at all five corners with two seeds and
        the least split is 207 mV (doc/design_notes.rst), but the replica timing is held back because it
-       tips the first-cut sensor's fresh flag (column_in_benches). The macro's benches still simulate the
-       column's schematic.
+       tips the first-cut sensor's fresh flag (column_in_benches). The macro's benches simulate the
+       column's schematic. On the extracted column the shipped control reads wrong words at ss_cold and at
+       ff 1.98 V -40 C, so checkerboard and access_time fail there.
    * - E6, G1
      - Every read takes the bitlines of all 17 columns to ground, so the extracted column draws more
        than 0.5 mW at tt, and a 200 mV swing alone would not bring it under.

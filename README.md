@@ -51,8 +51,8 @@ that stands in `signoff/pending` with its reason.
 | Row | Figure | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | selftest_typical | selftest.fails | at most 0 | 0 count | tt | schematic | met |
-| checkerboard | checkerboard.errors | at most 0 | 0 bits | every sample | schematic | met |
-| access_time | read.access_ns | at most 4 | 2.2331 ns | ss_cold sample 1 | schematic | met |
+| checkerboard | checkerboard.errors | at most 0 | 0 bits on the schematic | every sample | schematic | met on the schematic; failing on the extracted column, with wrong reads at ss_cold and at ff 1.98 V -40 C, open (column_in_benches) |
+| access_time | read.access_ns | at most 4 | 2.2331 ns on the schematic | ss_cold sample 1 | schematic | met on the schematic; failing on the extracted column, with wrong reads at ss_cold and at ff 1.98 V -40 C, open (column_in_benches) |
 | sensor_flags_shift | sensor.flag_shift100 | at least 1 | 0 logic | ss_cold sample 1 | schematic | missed, open |
 | sensor_clear_small_shift | sensor.flag_shift20 | at most 0 | 1 logic | tt sample 1 | schematic | missed, open |
 | sensor_trip_difference | sensor.trip_diff_mv | at least 30 | 1.6179 mV | ff_hot sample 2 | schematic | missed, open |
@@ -62,7 +62,7 @@ that stands in `signoff/pending` with its reason.
 | hold_margin | hold.snm_mv | at least 250 | 528.08 mV | sf_cold sample 2 | schematic | met |
 | read_margin | read_snm.snm_mv | at least 90 | 339.22 mV | tt sample 36 | schematic | met |
 | read_margin_aged | read_snm_aged.snm_mv | at least 90 | 328.55 mV | tt sample 36 | schematic | met (stretch) |
-| power | power.power_mw | at most 0.5 | 0.47772 mW | tt sample 1 | schematic | met |
+| power | power.power_mw | at most 0.5 | 0.47772 mW on the schematic | tt sample 1 | schematic | met on the schematic; failing on the extracted column at 0.571 to 0.572 mW (power bench trials, doc/design_notes.rst), open (column_in_benches) |
 | model_access_agreement | model.access_error_pct | at most 15 | 1.05 % (hand runs; see doc/design_notes.rst, Model) | every corner | model against schematic | met in the CI run of 2026-12-24 |
 | chain_stability, chain_refill, chain_class_a | chain.* | 45 deg, 25 ns, 1.2 uA | 92.3 deg, 18.4 ns, 2.19 uA (hand runs) | every sample | schematic | met in the CI run of 2026-12-24 |
 | memory_hold, memory_settle | memory.* | 1 %, 160 ns | 0.112 %, 137 ns (hand runs) | every sample | schematic | met in the CI run of 2026-12-24 |
@@ -85,9 +85,10 @@ that stands in `signoff/pending` with its reason.
 The flow's slack is the worst of its slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with
 5 % derates.
 
-The array meets its rows at every corner with both seeds on the schematic with the 0.42/0.25 um
-pull-ups, and power is 0.478 mW at tt against 0.5 mW (the 0.35 mW aim is not reached,
-doc/design_notes.rst). The comparator meets all of its rows, and the sensor draws 4.1 nA in mission mode
+The array meets its rows at every corner with both seeds on the column's schematic (power 0.478 mW at
+tt), but fails them on the extracted column, where the reads return wrong words at ss_cold and at ff
+1.98 V -40 C and power at tt is 0.571 to 0.572 mW against 0.5 mW (column_in_benches in
+signoff/pending). The comparator meets all of its rows, and the sensor draws 4.1 nA in mission mode
 at ff_hot. The self-test at typical passes, FLAG clear with fresh cells and raised with a 100 mV shift,
 but the first-cut sensor's fresh margin is only about 2 mV there (doc/design_notes.rst). Its other rows
 still miss at every corner. The class-A chain (cells/farms_chain.spice) and the current memory
